@@ -1,0 +1,63 @@
+noise figure estimate of the mixer from .noise with the quad at balance
+.include $ROOT/spice/mixer_core.spice
+.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+cdecap vdd 0 100p
+vreference refsupply 0 {vdd}
+iref refsupply iref 100u
+
+* RF PORT, ONE FLOATING SOURCE, 50 OHM A SIDE
+* A single source lets .noise refer every contributor to the 100 ohm port. The
+* 10 Mohm returns only fix the DC of the port nodes.
+vrf rfsp rfsn dc 0 ac 1 sin(0 8.94m 900e6)
+rrfp rfsp rf_p 50
+rrfn rfsn rf_n 50
+rdcp rfsp 0 10meg noisy=0
+rdcn rfsn 0 10meg noisy=0
+
+* MIXER
+* The LO sources are 0 V at the operating point, so the quad sits at balance in .noise.
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer
+xfix vdd 0 lo_p lo_n if_p if_n mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk bench_fixture
+ccomp comp 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* TRANSCONDUCTOR AT THE RF
+* The summary lists each device's share. The quad, loads and DAC are left out of
+* the stage, which holds the RF pair, its resistors, the match and the coils.
+noise v(xdut.xcore.drain_p, xdut.xcore.drain_n) vrf lin 3 890e6 910e6 1
+setplot noise1
+let source = onoise_rrfp^2 + onoise_rrfn^2
+let pair = onoise.m.xdut.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xgm.xmn.msky130_fd_pr__nfet_01v8^2
+let degeneration = onoise_r.xdut.xcore.xgm.xrdp.rsky130_fd_pr__res_generic_po^2 + onoise_r.xdut.xcore.xgm.xrdn.rsky130_fd_pr__res_generic_po^2
+let bias = onoise_r.xdut.xcore.xgm.xrbp.rbody^2 + onoise_r.xdut.xcore.xgm.xrbp.rhead^2 + onoise_r.xdut.xcore.xgm.xrbn.rbody^2 + onoise_r.xdut.xcore.xgm.xrbn.rhead^2
+let match = onoise_r.xdut.xmatch.rsp^2 + onoise_r.xdut.xmatch.rsn^2 + onoise_r.xdut.xmatch.rbp^2 + onoise_r.xdut.xmatch.rbn^2 + onoise_r.xdut.xmatch.rlp^2 + onoise_r.xdut.xmatch.rln^2
+let coils = onoise_r.xdut.xcoil.rp^2 + onoise_r.xdut.xcoil.rn^2
+wrdata noise_rf source pair degeneration bias match coils
+destroy all
+
+* LOADS AT THE IF
+noise v(if_p, if_n) vrf lin 3 40e6 50e6 1
+setplot noise1
+let loads = onoise_r.xdut.xcore.xload.xrp.rbody^2 + onoise_r.xdut.xcore.xload.xrp.rhead^2 + onoise_r.xdut.xcore.xload.xrn.rbody^2 + onoise_r.xdut.xcore.xload.xrn.rhead^2
+wrdata noise_if loads
+destroy all
+
+* CONVERSION GAIN AT -40 DBM
+* 240 ns lets the bias settle with the LO on, then 22.222 ns are recorded.
+save rf_p rf_n if_p if_n
+tran 10p 262.3n 0 10p
+let rf = v(rf_p) - v(rf_n)
+let ifd = v(if_p) - v(if_n)
+wrdata noise_gain rf ifd
+.endc
+.end

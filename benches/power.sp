@@ -1,0 +1,37 @@
+supply power of the mixer in normal operation
+.include $ROOT/spice/mixer_core.spice
+.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY AND REFERENCE
+* The reference current comes from its own bench supply, so its power is not counted.
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+cdecap vdd 0 100p
+vreference refsupply 0 {vdd}
+iref refsupply iref 100u
+
+* RF PORT, -40 DBM
+vrfp rfsp 0 dc 0 sin(0 4.47m 900e6)
+vrfn rfsn 0 dc 0 sin(0 -4.47m 900e6)
+rrfp rfsp rf_p 50
+rrfn rfsn rf_n 50
+
+* MIXER
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer
+xfix vdd 0 lo_p lo_n if_p if_n mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk bench_fixture
+ccomp comp 0 5f
+
+.control
+set num_threads=1
+save i(vsupply) supply
+tran 10p 284.5n 0 10p
+
+* Two coherent records of 22.222 ns after 240 ns of settling with the LO on
+meas tran supply_current avg i(vsupply) from=240n to=284.4444n
+meas tran supply_voltage avg v(supply) from=240n to=284.4444n
+let power = -supply_current * supply_voltage * 1000
+echo "power_mw = $&power"
+.endc
+.end

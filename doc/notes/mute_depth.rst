@@ -1,0 +1,25 @@
+Mute depth
+==========
+
+Symptom
+-------
+
+With the port shunts alone, the ``startup`` bench at tt measured the 45 MHz
+IF tone 22.4 dB below its level after ``done``, short of the 30 dB the
+calibration needs.
+
+Cause
+-----
+
+A 320 um shunt has about 2 ohm of on resistance. Against the 50 ohm source
+that leaves about a twentieth of the port voltage, and the series-resonant
+match still turns it into gate voltage.
+
+Fix
+---
+
+A transmission gate across the two RF gates was added to ``rf_mute``. Both
+gates sit at ``vb_rf``, so the PMOS (W 160 um) has about 1.25 V of Vsg and
+sets the on resistance, while the NMOS helps at the fast corner. The
+``startup`` bench then gave 38.2 dB to 43.2 dB over the three corners and
+two mismatch draws each.

@@ -1,0 +1,1 @@
+"""Measurement and sizing code of the kettlemixer IP."""

@@ -1,0 +1,74 @@
+"""Datasheet plots from the records of a sign-off run."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from kettlemixer import post, records, spectrum  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def conversion_curves(run):
+    curves = {}
+    for corner in CORNERS:
+        data = records.read_wrdata(os.path.join(run, "spec", "conversion", corner, "conversion"))
+        time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
+        levels, outputs = [], []
+        for index in range(post.LEVELS):
+            start = post.FIRST_SETTLE + index * (post.STEP_SETTLE + post.RECORD) + post.STEP_SETTLE
+            amplitude = envelope[np.searchsorted(time, start + post.RECORD / 2)]
+            levels.append(10 * np.log10((2 * amplitude) ** 2 / (8 * post.SOURCE) / 1e-3))
+            if_tone = spectrum.tone(time, output, post.IF, start, post.RECORD).amplitude
+            outputs.append(spectrum.dbm(abs(if_tone), 2000.0))
+        curves[corner] = (np.array(levels), np.array(outputs))
+    return curves
+
+
+def reflection_curves(run):
+    curves = {}
+    for corner in CORNERS:
+        data = records.read_wrdata(os.path.join(run, "spec", "s11", corner, "s11_ac"))
+        frequency, port, source = records.require(data, "frequency", "port", "source")
+        reflection = 2 * port / source - 1
+        curves[corner] = (frequency.real / 1e6, 20 * np.log10(np.abs(reflection)))
+    return curves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="sign-off output folder, e.g. build/signoff/mixer")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner, (levels, outputs) in conversion_curves(args.run).items():
+        axis.plot(levels, outputs, "o-", label=corner)
+    axis.set_xlabel("available RF power (dBm)")
+    axis.set_ylabel("IF power into 2 kohm (dBm)")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "conversion.png"))
+
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner, (frequency, s11_db) in reflection_curves(args.run).items():
+        axis.plot(frequency, s11_db, label=corner)
+    axis.axvline(900, color="grey", linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "s11.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,188 @@
+"""Figures of the mixer benches from the records their decks leave in SIGNOFF_DIR."""
+
+import glob
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from kettlemixer import compression, noise, records, sparams, spectrum
+
+RF = 900e6
+LO = 855e6
+IF = 45e6
+RECORD = 1 / IF            # 20 RF, 19 LO and 1 IF cycle
+SOURCE = 100.0             # differential port reference, ohm
+BOLTZMANN = 1.380649e-23
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite: {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR", ".")
+    if not os.path.isdir(path):
+        raise BenchError(f"run folder {path} does not exist")
+    return path
+
+
+def db20(value):
+    return 20 * math.log10(abs(value))
+
+
+# CONVERSION
+
+FIRST_SETTLE = 240e-9      # LO on, lowest level
+STEP_SETTLE = 60e-9        # after each level step
+LEVELS = 5
+
+
+def conversion(path):
+    data = records.read_wrdata(os.path.join(path, "conversion"))
+    time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
+    step = STEP_SETTLE + RECORD
+
+    levels, gains = [], []
+    for index in range(LEVELS):
+        start = FIRST_SETTLE + index * step + STEP_SETTLE
+        window = (time >= start) & (time <= start + RECORD)
+        amplitude = envelope[window]
+        if amplitude.size == 0 or np.ptp(amplitude) > 1e-6 * np.max(amplitude):
+            raise BenchError(f"the RF level is not steady over the record at {start * 1e9:.1f} ns")
+        available = (2 * amplitude[0]) ** 2 / (8 * SOURCE)
+        levels.append(10 * math.log10(available / 1e-3))
+        rf = spectrum.tone(time, port, RF, start, RECORD).amplitude
+        if_tone = spectrum.tone(time, output, IF, start, RECORD).amplitude
+        gains.append(db20(if_tone) - db20(rf))
+        print(f"level {levels[-1]:.2f} dBm: gain {gains[-1]:.3f} dB")
+
+    point = compression.input_p1db(levels, gains)
+    emit("cg_db", point.small_signal_gain)
+    if point.is_lower_bound:
+        print(f"note: the gain falls less than 1 dB up to {point.value:g} dBm, so p1db_dbm is a lower bound")
+    emit("p1db_dbm", point.value)
+
+
+# S11
+
+def s11(path):
+    data = records.read_wrdata(os.path.join(path, "s11_ac"))
+    frequency, port, source = records.require(data, "frequency", "port", "source")
+    drive = sparams.at_frequency(frequency.real, source, RF)
+    reflection = sparams.reflection_at(frequency.real, port, drive, RF, SOURCE)
+    print(f"zin at 900 MHz: {reflection.zin.real:.2f} {reflection.zin.imag:+.2f}j ohm differential")
+    emit("s11_db", reflection.s11_db)
+
+
+# NOISE
+
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise BenchError("SIGNOFF_TEMP is not set, so the noise temperature is unknown")
+    return float(value) + 273.15
+
+
+def noise_estimate(path):
+    kelvin = temperature()
+    data = records.read_wrdata(os.path.join(path, "noise_rf"))
+    parts = ("pair", "degeneration", "bias", "match", "coils")
+    frequency, source, *stage = records.require(data, "frequency", "source", *parts)
+    at_rf = [float(sparams.at_frequency(frequency, density, RF).real) for density in [source, *stage]]
+    if at_rf[0] <= 0:
+        raise BenchError("the source resistors make no noise at the RF")
+    transconductor = 1 + sum(at_rf[1:]) / at_rf[0]
+    shares = ", ".join(f"{name} {value / at_rf[0]:.3f}" for name, value in zip(parts, at_rf[1:]))
+
+    data = records.read_wrdata(os.path.join(path, "noise_if"))
+    frequency, loads = records.require(data, "frequency", "loads")
+    load = float(sparams.at_frequency(frequency, loads, IF).real)
+
+    data = records.read_wrdata(os.path.join(path, "noise_gain"))
+    time, port, output = records.require(data, "time", "rf", "ifd")
+    gain = abs(spectrum.tone(time, output, IF, FIRST_SETTLE, RECORD).amplitude) / abs(spectrum.tone(time, port, RF, FIRST_SETTLE, RECORD).amplitude)
+
+    estimate = noise.ssb_noise_figure(transconductor, load, gain, kelvin)
+    print(f"estimate: transconductor DSB factor {transconductor:.3f} ({shares} of the source)")
+    print(f"estimate: conversion gain {20 * math.log10(gain):.2f} dB, load density {load:.3g} V^2/Hz")
+    print(f"estimate: terms source {estimate.source:.3f}, transconductor {estimate.transconductor:.3f}, load {estimate.load:.3f}")
+    emit("nf_ssb_db", estimate.figure_db)
+
+
+# STARTUP
+
+AFTER_DONE = 60e-9         # settling after the mute is released
+
+
+def rising(time, values, threshold, after):
+    """Times at which values cross threshold upwards, later than after."""
+    above = values > threshold
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    crossings = []
+    for index in edges:
+        fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        if moment > after:
+            crossings.append(moment)
+    return crossings
+
+
+def startup(path):
+    data = records.read_wrdata(os.path.join(path, "startup"))
+    time, port, output, clock, reset, ready = records.require(data, "time", "rf", "ifd", "clk", "rst", "ready")
+    threshold = 0.5 * float(np.max(clock))
+    if threshold <= 0:
+        raise BenchError("the clock never rose")
+
+    # The reset input starts high for 0.5 ns before it is asserted.
+    releases = rising(time, reset, threshold, 1e-9)
+    if not releases:
+        raise BenchError("rst_n was never released")
+    release = releases[0]
+    finished = rising(time, ready, threshold, release)
+    if not finished:
+        raise BenchError("done never rose after the release of rst_n")
+    done = finished[0]
+    cycles = len([edge for edge in rising(time, clock, threshold, release) if edge <= done])
+    print(f"release at {release * 1e9:.2f} ns, done at {done * 1e9:.2f} ns")
+    emit("cycles", cycles)
+
+    muted_start = release - RECORD - 10e-9
+    muted_if = spectrum.tone(time, output, IF, muted_start, RECORD)
+    after_if = spectrum.tone(time, output, IF, done + AFTER_DONE, RECORD)
+    after_rf = spectrum.tone(time, port, RF, done + AFTER_DONE, RECORD)
+    emit("offset_before_mv", 1e3 * muted_if.dc)
+    emit("offset_after_mv", 1e3 * after_if.dc)
+    emit("gain_db", db20(after_if.amplitude) - db20(after_rf.amplitude))
+    if abs(muted_if.amplitude) == 0:
+        raise BenchError("the muted IF record holds no 45 MHz tone at all")
+    emit("mute_db", db20(after_if.amplitude) - db20(muted_if.amplitude))
+
+
+BENCHES = {"conversion": conversion, "s11": s11, "noise": noise_estimate, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m kettlemixer.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](folder())
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

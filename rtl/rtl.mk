@@ -1,0 +1,25 @@
+RTL_BUILD      := build/rtl
+RTL_SOURCES    := rtl/trim_sar.sv
+RTL_VVP        := $(RTL_BUILD)/trim_sar.vvp
+IVERILOG       ?= iverilog
+NGSPICE_LIBDIR ?= /usr/local/lib/ngspice
+RTL_COSIM_LIBS := $(addprefix $(NGSPICE_LIBDIR)/,ivlng.so ivlng.vpi libvvp.so)
+
+.PHONY: rtl clean-rtl
+
+rtl: $(RTL_VVP) | $(RTL_COSIM_LIBS)
+
+# ICARUS IMAGE FOR D_COSIM
+$(RTL_VVP): $(RTL_SOURCES) rtl/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s trim_sar -o $@ $(RTL_SOURCES)
+
+# RUNTIME LIBRARIES
+# These come with ngspice, so a missing one stops the build instead of
+# failing later inside a simulation.
+$(RTL_COSIM_LIBS):
+	@echo "rtl: $@ is missing, ngspice needs its Icarus d_cosim libraries" >&2
+	@exit 1
+
+clean-rtl:
+	rm -rf $(RTL_BUILD)

@@ -1,0 +1,12 @@
+* Source coils of the RF pair, off the drawn core. Each coil is a lumped
+* model with Q = 10 at 900 MHz, so its series resistance is omega L / 10.
+.subckt degeneration_coils src_p src_n tail
+.param ldeg = 5.6n
+.param rloss = {2 * 3.14159265 * 900e6 * ldeg / 10}
+
+* COILS
+lp src_p coil_p {ldeg}
+rp coil_p tail {rloss}
+ln src_n coil_n {ldeg}
+rn coil_n tail {rloss}
+.ends degeneration_coils

@@ -1,0 +1,126 @@
+import math
+
+import numpy as np
+import pytest
+
+from kettlemixer import post
+
+
+def write(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in np.column_stack(columns):
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+# CROSSINGS
+
+def test_rising_finds_only_upward_crossings_after_a_time():
+    time = np.linspace(0, 4e-9, 4001)
+    square = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.8)
+    edges = post.rising(time, square, 0.9, 0.2e-9)
+    assert len(edges) == 4
+    assert edges[0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert post.rising(time, square, 0.9, 1.6e-9)[0] == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_rising_interpolates_a_ramp():
+    time = np.array([0.0, 1.0, 2.0])
+    ramp = np.array([0.0, 0.0, 2.0])
+    assert post.rising(time, ramp, 0.5, -1) == [pytest.approx(1.25)]
+
+
+# STARTUP
+
+def startup_record(path, gain=3.0, muted=0.01, before=-8e-3, after=1e-3, release=615e-9, done=1105.3e-9, stop=1300e-9):
+    time = np.arange(0, stop, 5e-12)
+    rf_amplitude = 4.472e-3
+    muted_until = done
+    rf = rf_amplitude * np.cos(2 * np.pi * post.RF * time)
+    if_amplitude = np.where(time < muted_until, muted * gain, gain) * rf_amplitude
+    offset = np.where(time < done, before, after)
+    ifd = offset + if_amplitude * np.cos(2 * np.pi * post.IF * time)
+    clock = np.where(((time - 5e-9) % 50e-9) < 25e-9, 1.8, 0.0) * (time >= 5e-9)
+    reset = np.where((time < 0.5e-9) | (time >= release), 1.8, 0.0)
+    ready = np.where(time >= done, 1.8, 0.0)
+    write(path / "startup", ["time", "rf", "ifd", "clk", "rst", "ready"], [time, rf, ifd, clock, reset, ready])
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def test_startup_figures_of_a_known_record(tmp_path, capsys):
+    startup_record(tmp_path)
+    post.startup(str(tmp_path))
+    found = figures(capsys)
+    assert found["cycles"] == 10
+    assert found["offset_before_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert found["offset_after_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert found["mute_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_startup_swapped_offsets_keep_their_signs(tmp_path, capsys):
+    startup_record(tmp_path, before=3e-3, after=-5e-3)
+    post.startup(str(tmp_path))
+    found = figures(capsys)
+    assert found["offset_before_mv"] == pytest.approx(3.0, abs=0.01)
+    assert found["offset_after_mv"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_startup_counts_a_longer_search(tmp_path, capsys):
+    startup_record(tmp_path, done=1205.3e-9)
+    post.startup(str(tmp_path))
+    assert figures(capsys)["cycles"] == 12
+
+
+def test_startup_fails_when_done_never_rises(tmp_path):
+    startup_record(tmp_path, done=2e-6)
+    with pytest.raises(post.BenchError, match="done never rose"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_fails_on_a_missing_record(tmp_path):
+    with pytest.raises(ValueError):
+        post.startup(str(tmp_path))
+
+
+# CONVERSION
+
+def conversion_record(path, gains_db):
+    step = post.STEP_SETTLE + post.RECORD
+    stop = post.FIRST_SETTLE + post.LEVELS * step + 0.1e-9
+    time = np.arange(0, stop, 5e-12)
+    levels = [-40, -20, -14, -10, -6]
+    envelope = np.empty_like(time)
+    gain = np.empty_like(time)
+    for index in range(post.LEVELS):
+        begin = 0 if index == 0 else post.FIRST_SETTLE + index * step
+        chosen = time >= begin
+        envelope[chosen] = math.sqrt(8 * post.SOURCE * 1e-3 * 10 ** (levels[index] / 10)) / 2
+        gain[chosen] = 10 ** (gains_db[index] / 20)
+    port = envelope * np.sin(2 * np.pi * post.RF * time)
+    output = gain * envelope * np.sin(2 * np.pi * post.IF * time)
+    write(path / "conversion", ["time", "rf", "ifd", "level"], [time, port, output, envelope])
+
+
+def test_conversion_gain_and_compression_of_a_known_record(tmp_path, capsys):
+    conversion_record(tmp_path, [10.0, 9.9, 9.5, 8.5, 6.0])
+    post.conversion(str(tmp_path))
+    found = figures(capsys)
+    assert found["cg_db"] == pytest.approx(10.0, abs=0.01)
+    assert found["p1db_dbm"] == pytest.approx(-14 + 4 * 0.5 / 1.0, abs=0.05)
+
+
+def test_conversion_flags_a_lower_bound(tmp_path, capsys):
+    conversion_record(tmp_path, [10.0, 10.0, 10.0, 9.8, 9.5])
+    post.conversion(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "lower bound" in output
+    assert "p1db_dbm = -6" in output
