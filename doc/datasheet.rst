@@ -9,8 +9,9 @@ res_high_po resistors. A 6-bit current DAC at the loads, set at start-up
 by a SAR, trims the differential IF offset while the RF port is muted.
 
 The figures below are simulations of the transistor schematic with
-estimated wire loads (no layout yet), from ``signoff run
-signoff/mixer.toml`` on 2026-12-25. They are not measurements.
+estimated wire loads (no layout yet), from the ``signoff run
+signoff/mixer.toml`` of ``.ci/run`` on 2026-12-25, except where a line says
+otherwise. They are not measurements.
 
 Ports
 -----
@@ -43,9 +44,14 @@ conversion gain (dB)                        9.94       9.92       8.99       at 
 input P1dB (dBm)                            -10.4      -11.2      -9.7       at least -21
 S11 at 900 MHz (dB)                         -18.3      -14.9      -19.8      at most -10
 SSB noise figure, an estimate (dB)          9.4        9.9        9.4        at most 12
-power (mW)                                  4.91                             at most 8
-comparator offset sigma, 30 draws (mV)      0.96                             at most 2
+power (mW)                                  4.91       4.35       5.45       at most 8 (tt)
+comparator offset sigma, 30 draws (mV)      0.96                             at most 2 (tt)
 ==========================================  =========  =========  =========  ===============
+
+Power at ss_cold and ff_hot comes from ``signoff sim signoff/mixer.toml
+power --corner ss_cold,ff_hot`` on the same day, because the power row
+holds at tt only. Without mismatch the comparator bench found an offset
+within one search step (2.4 uV) of zero at all three corners.
 
 Conversion gain is the voltage gain from the terminals of the matched RF
 port to the differential IF. The input power is the available power of the

@@ -41,32 +41,29 @@ def reflection_curves(run):
     return curves
 
 
+def save(curves, xlabel, ylabel, path, style="-", marker=None):
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner, (x, y) in curves.items():
+        axis.plot(x, y, style, label=corner)
+    if marker is not None:
+        axis.axvline(marker, color="grey", linewidth=0.8)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off output folder, e.g. build/signoff/mixer")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
-
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for corner, (levels, outputs) in conversion_curves(args.run).items():
-        axis.plot(levels, outputs, "o-", label=corner)
-    axis.set_xlabel("available RF power (dBm)")
-    axis.set_ylabel("IF power into 2 kohm (dBm)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(args.out, "conversion.png"))
-
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for corner, (frequency, s11_db) in reflection_curves(args.run).items():
-        axis.plot(frequency, s11_db, label=corner)
-    axis.axvline(900, color="grey", linewidth=0.8)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("S11 (dB)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(args.out, "s11.png"))
+    save(conversion_curves(args.run), "available RF power (dBm)", "IF power into 2 kohm (dBm)",
+         os.path.join(args.out, "conversion.png"), style="o-")
+    save(reflection_curves(args.run), "frequency (MHz)", "S11 (dB)", os.path.join(args.out, "s11.png"), marker=900)
     return 0
 
 

@@ -1,11 +1,11 @@
 import math
-import subprocess
 
 import numpy as np
 import pytest
 
 from kettlemixer.noise import BOLTZMANN, input_noise_factor, ssb_noise_figure
 from kettlemixer.records import read_wrdata
+from ngspice_run import run_deck
 
 ROOM = 300.0
 NGSPICE_TEMPERATURE = 300.15  # 27 C default
@@ -110,11 +110,7 @@ wrdata {dir}/load.dat noise5.onoise_spectrum
 @pytest.fixture(scope="module")
 def spice(tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise")
-    deck = folder / "noise.sp"
-    deck.write_text(DECK.format(dir=folder))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return folder
+    return run_deck(folder, DECK.format(dir=folder), "noise.sp")
 
 
 def density(path, name):

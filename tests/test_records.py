@@ -1,10 +1,10 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kettlemixer.records import RecordError, read_wrdata, require
+from ngspice_run import run_deck
 
 CASES = Path(__file__).parent / "cases"
 BOLTZMANN = 1.380649e-23
@@ -38,11 +38,7 @@ wrdata {dir}/noise.dat onoise_spectrum inoise_spectrum
 @pytest.fixture(scope="module")
 def spice(tmp_path_factory):
     folder = tmp_path_factory.mktemp("wrdata")
-    deck = folder / "probe.sp"
-    deck.write_text(DECK.format(dir=folder))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return folder
+    return run_deck(folder, DECK.format(dir=folder), "probe.sp")
 
 
 # NGSPICE OUTPUT

@@ -1,10 +1,10 @@
-import subprocess
 
 import numpy as np
 import pytest
 
 from kettlemixer.records import read_wrdata
 from kettlemixer.sparams import at_frequency, input_impedance, reflection_at, s11, s11_db
+from ngspice_run import run_deck
 
 
 def port_voltage(source, zin, reference=100.0):
@@ -109,8 +109,7 @@ def test_open_port():
 # NGSPICE AC
 
 def test_ngspice_port(tmp_path):
-    deck = tmp_path / "port.sp"
-    deck.write_text(
+    deck = (
         "port reflection\n"
         "vs s 0 dc 0 ac 1\n"
         "rs s p 100\n"
@@ -120,8 +119,7 @@ def test_ngspice_port(tmp_path):
         "set wr_singlescale\nset wr_vecnames\n"
         f"wrdata {tmp_path}/port.dat v(p)\n"
         ".endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_deck(tmp_path, deck, "port.sp")
 
     records = read_wrdata(tmp_path / "port.dat")
     zin = 100 + 2j * np.pi * 900e6 * 10e-9

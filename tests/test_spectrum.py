@@ -1,10 +1,10 @@
-import subprocess
 
 import numpy as np
 import pytest
 
 from kettlemixer.records import read_wrdata
 from kettlemixer.spectrum import dbm, resample, tone
+from ngspice_run import run_deck
 
 IF_PERIOD = 1 / 45e6
 
@@ -80,8 +80,7 @@ def test_resample_grid():
 
 
 def test_ngspice_sine_source(tmp_path):
-    deck = tmp_path / "sine.sp"
-    deck.write_text(
+    deck = (
         "sine source tone\n"
         "v1 a 0 sin(0.2 0.5 900meg)\n"
         "r1 a 0 1k\n"
@@ -89,8 +88,7 @@ def test_ngspice_sine_source(tmp_path):
         "set wr_singlescale\nset wr_vecnames\n"
         f"wrdata {tmp_path}/sine.dat v(a)\n"
         ".endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_deck(tmp_path, deck, "sine.sp")
     records = read_wrdata(tmp_path / "sine.dat")
     result = tone(records["time"], records["v(a)"], 900e6, 30e-9 - IF_PERIOD, IF_PERIOD)
     assert abs(result.amplitude - (-0.5j)) < 1e-3

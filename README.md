@@ -17,7 +17,7 @@ kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from the transistor schematic (SPICE netlists in `spice/`, with estimated wire loads), simulated by `signoff run signoff/mixer.toml` on 2026-12-25 on this repository's first commit. No layout has been drawn yet, so no figure comes from an extracted layout, and the model rows are not built. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the transistor schematic (SPICE netlists in `spice/`, with estimated wire loads), simulated by the `signoff run signoff/mixer.toml` inside `.ci/run` on a clean clone of main on 2026-12-25. No layout has been drawn yet, so no figure comes from an extracted layout, and the model rows are not built. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | figure | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The test command that CI calls is `make ci`. It builds everything from source, r
 
 ## CI time
 
-One `signoff run signoff/mixer.toml` took 3 min 2 s of wall time (18.4 CPU minutes) on this machine's 8 cores, in the run that made the table above. The longest bench is `startup`, about 130 s of CPU a draw.
+`.ci/run` on a clean clone with an empty HOME took 3 min 37 s of wall time (19.7 CPU minutes) on this machine's 8 cores, in the run that made the table above; `make ci` inside it took 207 s. The longest bench is `startup`, about 2 min of CPU a draw, and it runs six draws.
 
 ## Layout of the repository
 
