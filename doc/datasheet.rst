@@ -73,12 +73,18 @@ after a clock edge at 615 ns.
 =========================  ======================  ======================  ======================
 figure                     tt (draw 1, 2)          ss_cold (draw 1, 2)     ff_hot (draw 1, 2)
 =========================  ======================  ======================  ======================
-offset before (mV)         -8.74, 0.88             -9.24, 0.96             -8.03, 0.78
+offset before (mV)         -8.76, 0.88             -9.27, 0.96             -8.04, 0.78
 offset after (mV)          0.23, 0.88              0.82, 0.97              0.90, 0.78
 cycles to ``done``         10, 10                  10, 10                  10, 10
-mute depth (dB)            40.7, 41.1              38.2, 38.9              43.1, 43.2
+mute depth (dB)            40.8, 41.3              38.5, 39.2              43.1, 43.2
 gain after ``done`` (dB)   9.97, 9.85              9.95, 9.83              9.04, 8.91
 =========================  ======================  ======================  ======================
+
+The offset before calibration and the muted tone come from a coherent
+record 50 ns after the release, where the search still holds code 32 with
+the mute on and has not clocked the comparator. The mute depth compares
+that tone with the tone after ``done``. Gain and offset after calibration
+come from a record 60 ns after ``done``.
 
 The SAR holds ``mute`` and code 32 while ``rst_n`` is low. After the
 release it waits two cycles in the synchroniser and one for the IF to

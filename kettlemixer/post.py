@@ -121,6 +121,7 @@ def noise_estimate(path):
 # STARTUP
 
 AFTER_DONE = 60e-9         # settling after the mute is released
+AFTER_RELEASE = 50e-9      # into the synchroniser cycles, before the first trial
 
 
 def rising(time, values, threshold, after):
@@ -156,7 +157,9 @@ def startup(path):
     print(f"release at {release * 1e9:.2f} ns, done at {done * 1e9:.2f} ns")
     emit("cycles", cycles)
 
-    muted_start = release - RECORD - 10e-9
+    # The search holds code 32 with the mute on until its first trial, four edges after
+    # the release, so the muted record sits in that stretch.
+    muted_start = release + AFTER_RELEASE
     muted_if = spectrum.tone(time, output, IF, muted_start, RECORD)
     after_if = spectrum.tone(time, output, IF, done + AFTER_DONE, RECORD)
     after_rf = spectrum.tone(time, port, RF, done + AFTER_DONE, RECORD)

@@ -21,5 +21,5 @@ Fix
 A transmission gate across the two RF gates was added to ``rf_mute``. Both
 gates sit at ``vb_rf``, so the PMOS (W 160 um) has about 1.25 V of Vsg and
 sets the on resistance, while the NMOS helps at the fast corner. The
-``startup`` bench then gave 38.2 dB to 43.2 dB over the three corners and
+``startup`` bench then gave 38.5 dB to 43.2 dB over the three corners and
 two mismatch draws each.

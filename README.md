@@ -29,7 +29,7 @@ Every figure below comes from the transistor schematic (SPICE netlists in `spice
 | gain after start-up calibration, 2 draws | at least 8 dB | 8.91 dB | ff_hot | schematic with the RTL | met |
 | offset after start-up calibration, 2 draws | within 8 mV | 0.97 mV | ss_cold | schematic with the RTL | met (project row) |
 | search length, 2 draws | at most 16 cycles | 10 | all | schematic with the RTL | met (project row) |
-| mute depth of the IF tone, 2 draws | at least 30 dB | 38.2 dB | ss_cold | schematic with the RTL | met (project row) |
+| mute depth of the IF tone, 2 draws | at least 30 dB | 38.5 dB | ss_cold | schematic with the RTL | met (project row) |
 | SSB noise figure (an estimate from .noise, stretch) | at most 12 dB | 9.9 dB | ss_cold | schematic | met |
 | IIP3 (model) | at least -10 dBm | | | model | not built |
 | IIP3 at tt (model, stretch) | at least -6 dBm | | | model | not built |
