@@ -26,7 +26,7 @@ ccomp comp 0 5f
 .control
 set num_threads=1
 save i(vsupply) supply
-tran 10p 284.5n 0 10p
+tran 20p 284.5n 0 20p
 
 * Two coherent records of 22.222 ns after 240 ns of settling with the LO on
 meas tran supply_current avg i(vsupply) from=240n to=284.4444n

@@ -53,7 +53,18 @@ The test command that CI calls is `make ci`. It builds everything from source, r
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME took 3 min 37 s of wall time (19.7 CPU minutes) on this machine's 8 cores, in the run that made the table above; `make ci` inside it took 207 s. The longest bench is `startup`, about 2 min of CPU a draw, and it runs six draws.
+`.ci/run` on a clean clone with an empty HOME took 3 min 37 s of wall time (19.7 CPU minutes) on this machine's 8 cores, in the run that made the table above; `make ci` inside it took 207 s. CPU time of one run of each bench at tt, measured with `signoff sim ... --corner tt -j 1` on the same day, against the plan's column:
+
+| bench | CPU per run | plan |
+|---|---|---|
+| conversion | 50 s | 90 s |
+| s11 | 2 s | 10 s |
+| power | 12 s | 20 s |
+| noise | 11 s | 10 s |
+| comparator | 5 s | 15 s |
+| startup | 112 s | 420 s |
+
+The noise bench is 1 s over its column, which is about the time `signoff` itself takes to set up a run.
 
 ## Layout of the repository
 
