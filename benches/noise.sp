@@ -53,9 +53,9 @@ wrdata noise_if loads
 destroy all
 
 * CONVERSION GAIN AT -40 DBM
-* 240 ns lets the bias settle with the LO on, then 22.222 ns are recorded.
+* 100 ns lets the gain settle with the LO on to 0.001 dB, then 22.222 ns are recorded.
 save rf_p rf_n if_p if_n
-tran 20p 262.3n 0 20p
+tran 20p 122.3n 0 20p
 let rf = v(rf_p) - v(rf_n)
 let ifd = v(if_p) - v(if_n)
 wrdata noise_gain rf ifd

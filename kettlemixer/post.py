@@ -43,6 +43,7 @@ def db20(value):
 
 FIRST_SETTLE = 240e-9      # LO on, lowest level
 STEP_SETTLE = 60e-9        # after each level step
+NOISE_SETTLE = 100e-9      # gain record of the noise bench
 LEVELS = 5
 
 
@@ -109,7 +110,9 @@ def noise_estimate(path):
 
     data = records.read_wrdata(os.path.join(path, "noise_gain"))
     time, port, output = records.require(data, "time", "rf", "ifd")
-    gain = abs(spectrum.tone(time, output, IF, FIRST_SETTLE, RECORD).amplitude) / abs(spectrum.tone(time, port, RF, FIRST_SETTLE, RECORD).amplitude)
+    if_tone = spectrum.tone(time, output, IF, NOISE_SETTLE, RECORD).amplitude
+    rf_tone = spectrum.tone(time, port, RF, NOISE_SETTLE, RECORD).amplitude
+    gain = abs(if_tone) / abs(rf_tone)
 
     estimate = noise.ssb_noise_figure(transconductor, load, gain, kelvin)
     print(f"estimate: transconductor DSB factor {transconductor:.3f} ({shares} of the source)")

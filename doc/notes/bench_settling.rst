@@ -21,4 +21,6 @@ Fix
 
 The five levels now run in one transient. The lowest level settles for
 240 ns with the LO on, and every later step for 60 ns. The ``power`` bench
-and the gain part of the ``noise`` bench also settle for 240 ns.
+also settles for 240 ns. The gain record of the ``noise`` bench settles for
+100 ns, by which its gain has moved to within 0.001 dB of its value at
+240 ns.

@@ -60,11 +60,9 @@ The test command that CI calls is `make ci`. It builds everything from source, r
 | conversion | 50 s | 90 s |
 | s11 | 2 s | 10 s |
 | power | 12 s | 20 s |
-| noise | 11 s | 10 s |
+| noise | 7 s | 10 s |
 | comparator | 5 s | 15 s |
 | startup | 112 s | 420 s |
-
-The noise bench is 1 s over its column, which is about the time `signoff` itself takes to set up a run.
 
 ## Layout of the repository
 
