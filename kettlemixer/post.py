@@ -1,9 +1,7 @@
 """Figures of the mixer benches from the records their decks leave in SIGNOFF_DIR."""
 
-import glob
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -11,11 +9,9 @@ import numpy as np
 from kettlemixer import compression, noise, records, sparams, spectrum
 
 RF = 900e6
-LO = 855e6
 IF = 45e6
 RECORD = 1 / IF            # 20 RF, 19 LO and 1 IF cycle
 SOURCE = 100.0             # differential port reference, ohm
-BOLTZMANN = 1.380649e-23
 
 
 class BenchError(RuntimeError):

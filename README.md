@@ -53,7 +53,7 @@ The test command that CI calls is `make ci`. It builds everything from source, r
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME took 3 min 37 s of wall time (19.7 CPU minutes) on this machine's 8 cores, in the run that made the table above; `make ci` inside it took 207 s. CPU time of one run of each bench at tt, measured with `signoff sim ... --corner tt -j 1` on the same day, against the plan's column:
+`.ci/run` on a clean clone of main with an empty HOME took 3 min 43 s of wall time (19.6 CPU minutes) on this machine's 8 cores, in the run that made the table above; `make ci` inside it took 211 s. CPU time of one run of each bench at tt, measured with `signoff sim ... --corner tt -j 1` on the same day, against the plan's column:
 
 | bench | CPU per run | plan |
 |---|---|---|
