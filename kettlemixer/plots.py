@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kettlemixer import post, records, spectrum  # noqa: E402
+from kettlemixer import post, records, sparams, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -21,10 +21,8 @@ def conversion_curves(run):
         data = records.read_wrdata(os.path.join(run, "spec", "conversion", corner, "conversion"))
         time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
         levels, outputs = [], []
-        for index in range(post.LEVELS):
-            start = post.FIRST_SETTLE + index * (post.STEP_SETTLE + post.RECORD) + post.STEP_SETTLE
-            amplitude = envelope[np.searchsorted(time, start + post.RECORD / 2)]
-            levels.append(10 * np.log10((2 * amplitude) ** 2 / (8 * post.SOURCE) / 1e-3))
+        for start, level in post.level_records(time, envelope):
+            levels.append(level)
             if_tone = spectrum.tone(time, output, post.IF, start, post.RECORD).amplitude
             outputs.append(spectrum.dbm(abs(if_tone), 2000.0))
         curves[corner] = (np.array(levels), np.array(outputs))
@@ -36,8 +34,8 @@ def reflection_curves(run):
     for corner in CORNERS:
         data = records.read_wrdata(os.path.join(run, "spec", "s11", corner, "s11_ac"))
         frequency, port, source = records.require(data, "frequency", "port", "source")
-        reflection = 2 * port / source - 1
-        curves[corner] = (frequency.real / 1e6, 20 * np.log10(np.abs(reflection)))
+        reflection = sparams.s11(port, source)
+        curves[corner] = (frequency.real / 1e6, sparams.s11_db(reflection))
     return curves
 
 

@@ -43,24 +43,36 @@ NOISE_SETTLE = 100e-9      # gain record of the noise bench
 LEVELS = 5
 
 
-def conversion(path):
-    data = records.read_wrdata(os.path.join(path, "conversion"))
-    time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
-    step = STEP_SETTLE + RECORD
+def gain_db(time, port, output, start):
+    """Conversion gain from the RF tone at the port to the IF tone, over one record."""
+    rf = spectrum.tone(time, port, RF, start, RECORD).amplitude
+    if_tone = spectrum.tone(time, output, IF, start, RECORD).amplitude
+    return db20(if_tone) - db20(rf)
 
-    levels, gains = [], []
+
+def level_records(time, envelope):
+    """Start and available power (dBm) of the record of each level in the conversion run."""
+    found = []
     for index in range(LEVELS):
-        start = FIRST_SETTLE + index * step + STEP_SETTLE
+        start = FIRST_SETTLE + index * (STEP_SETTLE + RECORD) + STEP_SETTLE
         window = (time >= start) & (time <= start + RECORD)
         amplitude = envelope[window]
         if amplitude.size == 0 or np.ptp(amplitude) > 1e-6 * np.max(amplitude):
             raise BenchError(f"the RF level is not steady over the record at {start * 1e9:.1f} ns")
         available = (2 * amplitude[0]) ** 2 / (8 * SOURCE)
-        levels.append(10 * math.log10(available / 1e-3))
-        rf = spectrum.tone(time, port, RF, start, RECORD).amplitude
-        if_tone = spectrum.tone(time, output, IF, start, RECORD).amplitude
-        gains.append(db20(if_tone) - db20(rf))
-        print(f"level {levels[-1]:.2f} dBm: gain {gains[-1]:.3f} dB")
+        found.append((start, 10 * math.log10(available / 1e-3)))
+    return found
+
+
+def conversion(path):
+    data = records.read_wrdata(os.path.join(path, "conversion"))
+    time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
+
+    levels, gains = [], []
+    for start, level in level_records(time, envelope):
+        levels.append(level)
+        gains.append(gain_db(time, port, output, start))
+        print(f"level {level:.2f} dBm: gain {gains[-1]:.3f} dB")
 
     point = compression.input_p1db(levels, gains)
     emit("cg_db", point.small_signal_gain)
@@ -106,13 +118,11 @@ def noise_estimate(path):
 
     data = records.read_wrdata(os.path.join(path, "noise_gain"))
     time, port, output = records.require(data, "time", "rf", "ifd")
-    if_tone = spectrum.tone(time, output, IF, NOISE_SETTLE, RECORD).amplitude
-    rf_tone = spectrum.tone(time, port, RF, NOISE_SETTLE, RECORD).amplitude
-    gain = abs(if_tone) / abs(rf_tone)
+    gain = gain_db(time, port, output, NOISE_SETTLE)
 
-    estimate = noise.ssb_noise_figure(transconductor, load, gain, kelvin)
+    estimate = noise.ssb_noise_figure(transconductor, load, 10 ** (gain / 20), kelvin)
     print(f"estimate: transconductor DSB factor {transconductor:.3f} ({shares} of the source)")
-    print(f"estimate: conversion gain {20 * math.log10(gain):.2f} dB, load density {load:.3g} V^2/Hz")
+    print(f"estimate: conversion gain {gain:.2f} dB, load density {load:.3g} V^2/Hz")
     print(f"estimate: terms source {estimate.source:.3f}, transconductor {estimate.transconductor:.3f}, load {estimate.load:.3f}")
     emit("nf_ssb_db", estimate.figure_db)
 
@@ -152,19 +162,21 @@ def startup(path):
     if not finished:
         raise BenchError("done never rose after the release of rst_n")
     done = finished[0]
-    cycles = len([edge for edge in rising(time, clock, threshold, release) if edge <= done])
+    edges = rising(time, clock, threshold, release)
+    cycles = len([edge for edge in edges if edge <= done])
     print(f"release at {release * 1e9:.2f} ns, done at {done * 1e9:.2f} ns")
     emit("cycles", cycles)
 
     # The search holds code 32 with the mute on until its first trial, four edges after
     # the release, so the muted record sits in that stretch.
     muted_start = release + AFTER_RELEASE
+    if len(edges) < 4 or muted_start + RECORD >= edges[3]:
+        raise BenchError("the muted record does not end before the first trial of the search")
     muted_if = spectrum.tone(time, output, IF, muted_start, RECORD)
     after_if = spectrum.tone(time, output, IF, done + AFTER_DONE, RECORD)
-    after_rf = spectrum.tone(time, port, RF, done + AFTER_DONE, RECORD)
     emit("offset_before_mv", 1e3 * muted_if.dc)
     emit("offset_after_mv", 1e3 * after_if.dc)
-    emit("gain_db", db20(after_if.amplitude) - db20(after_rf.amplitude))
+    emit("gain_db", gain_db(time, port, output, done + AFTER_DONE))
     if abs(muted_if.amplitude) == 0:
         raise BenchError("the muted IF record holds no 45 MHz tone at all")
     emit("mute_db", db20(after_if.amplitude) - db20(muted_if.amplitude))

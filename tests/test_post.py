@@ -124,3 +124,10 @@ def test_conversion_flags_a_lower_bound(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "lower bound" in output
     assert "p1db_dbm = -6" in output
+
+
+def test_startup_fails_when_the_muted_record_overlaps_the_first_trial(tmp_path, monkeypatch):
+    startup_record(tmp_path)
+    monkeypatch.setattr(post, "AFTER_RELEASE", 180e-9)
+    with pytest.raises(post.BenchError, match="first trial"):
+        post.startup(str(tmp_path))
