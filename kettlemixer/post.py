@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from kettlemixer import compression, noise, records, sparams, spectrum
+from kettlemixer import compression, intermod, noise, records, sparams, spectrum
 
 RF = 900e6
 IF = 45e6
@@ -182,7 +182,46 @@ def startup(path):
     emit("mute_db", db20(after_if.amplitude) - db20(muted_if.amplitude))
 
 
-BENCHES = {"conversion": conversion, "s11": s11, "noise": noise_estimate, "startup": startup}
+# TWO TONES
+
+TWO_TONE_STARTS = (240e-9, 500e-9)
+
+
+def tone_level_dbm(time, envelope, start):
+    """Available power of each tone over a record whose envelope must stay steady."""
+    window = (time >= start) & (time <= start + intermod.RECORD)
+    amplitude = envelope[window]
+    if amplitude.size == 0 or np.ptp(amplitude) > 1e-6 * np.max(amplitude):
+        raise BenchError(f"the RF level is not steady over the record at {start * 1e9:.1f} ns")
+    return 10 * math.log10((2 * amplitude[0]) ** 2 / (8 * SOURCE) / 1e-3)
+
+
+def two_tone(path):
+    two = records.read_wrdata(os.path.join(path, "two_tone"))
+    single = records.read_wrdata(os.path.join(path, "single_tone"))
+    two_time, two_if, envelope = records.require(two, "time", "ifd", "level")
+    single_time, single_if, single_envelope = records.require(single, "time", "ifd", "level")
+
+    results = []
+    for start in TWO_TONE_STARTS:
+        level = tone_level_dbm(two_time, envelope, start)
+        if abs(tone_level_dbm(single_time, single_envelope, start) - level) > 0.01:
+            raise BenchError(f"the single-tone run is not at the two-tone level at {start * 1e9:.1f} ns")
+        result = intermod.measure((two_time, two_if), (single_time, single_if), start, level)
+        print(f"level {level:.2f} dBm a tone: fundamental {result.fundamental_db:.2f} dBV, "
+              f"IM3 {result.im3_db:.2f} dBV, single-tone floor {result.floor_db:.2f} dBV")
+        if not result.above_floor:
+            raise BenchError(f"at {level:.2f} dBm the IM3 stands only {result.im3_db - result.floor_db:.1f} dB "
+                             f"above the single-tone floor, under {intermod.FLOOR_MARGIN:g} dB")
+        results.append(result)
+
+    for index, result in enumerate(results, start=1):
+        emit(f"iip3_dbm_{index}", result.iip3_dbm)
+    emit("im3_slope", intermod.im3_slope(*results))
+    emit("iip3_dbm", min(result.iip3_dbm for result in results))
+
+
+BENCHES = {"conversion": conversion, "s11": s11, "noise": noise_estimate, "startup": startup, "two_tone": two_tone}
 
 
 def main(argv=None):
