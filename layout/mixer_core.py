@@ -205,7 +205,8 @@ def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True
     """Draws one row of fingers with its diffusion bottom-left corner near (x, y).
 
     gates[i] is the net of finger i, which lies between strips[i] and
-    strips[i + 1]. Source/drain nets leave on met2 tracks above the row and
+    strips[i + 1]; lists of such lists draw separate diffusion islands, one
+    per segment, under common tracks. Source/drain nets leave on met2 tracks above the row and
     gate nets on tracks below; bulk is the outermost track on both sides,
     drawn over the taps. Dummy fingers have gate and strips on bulk, and sit
     on their own diffusion unless the end strip is on bulk already, because
@@ -213,8 +214,10 @@ def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True
     With join, a net on both sides (bulk, a diode) gets a met3 strap left
     of the row. Returns a Row.
     """
-    if len(strips) != len(gates) + 1:
-        raise ValueError("a row needs one strip more than it has gates")
+    segments = list(zip(gates, strips)) if isinstance(gates[0], list) else [(gates, strips)]
+    for segment_gates, segment_strips in segments:
+        if len(segment_strips) != len(segment_gates) + 1:
+            raise ValueError("a row needs one strip more than it has gates")
     polarity, low_vt = KINDS[kind]
     pitch = finger_pitch(l)
     gap = pitch - l
@@ -223,18 +226,16 @@ def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True
 
     # islands of shared diffusion
     dummy_island = ([bulk] * dummies, [bulk] * (dummies + 1))
-    gates_all, strips_all = list(gates), list(strips)
-    islands = []
-    if dummies and strips[0] == bulk:
-        gates_all = [bulk] * dummies + gates_all
-        strips_all = [bulk] * dummies + strips_all
+    islands = [(list(g), list(s)) for g, s in segments]
+    gates_all, strips_all = islands[0]
+    if dummies and strips_all[0] == bulk:
+        islands[0] = ([bulk] * dummies + gates_all, [bulk] * dummies + strips_all)
     elif dummies:
-        islands.append(dummy_island)
-    if dummies and strips[-1] == bulk:
-        gates_all += [bulk] * dummies
-        strips_all += [bulk] * dummies
-    islands.append((gates_all, strips_all))
-    if dummies and strips[-1] != bulk:
+        islands.insert(0, dummy_island)
+    gates_all, strips_all = islands[-1]
+    if dummies and strips_all[-1] == bulk:
+        islands[-1] = (gates_all + [bulk] * dummies, strips_all + [bulk] * dummies)
+    elif dummies:
         islands.append(dummy_island)
 
     # diffusion, gates and contacts
@@ -436,3 +437,384 @@ def mim(cell, x, y, width, height, tab=1.0):
     rect(cell, MET4, x, y, x + width, y + height)
     top = rect(cell, MET4, x + width, y, plate[2] + tab, y + height)
     return top, bottom
+
+
+# SIZES
+# Taken from the core's schematic; w is the total width of a device.
+
+PAIR = dict(w=48, fingers=8, l=0.15)
+QUAD = dict(w=64, fingers=8, l=0.45)
+REFERENCE = dict(w=40, fingers=4, l=0.5)
+TAIL = dict(w=1040, fingers=104, l=0.5)
+FEED = dict(w=16, fingers=2, l=0.5)
+PMOS = dict(finger=9, l=0.5)              # diode 3 fingers, vb_rf 6, vb_lo 3
+PMOS_DAC = dict(w=13.5, fingers=3, l=0.5)
+RF_REPLICA = dict(w=2.96, l=0.15)
+LO_REPLICA = dict(w=3.9, l=0.45)
+UNIT = dict(w=1, l=4)
+SWITCH = dict(w=[1, 1, 1, 1, 2, 4], l=0.15)
+INVERTER = dict(wp=1, wn=0.5, l=0.15)
+C_EX = 21
+C_LO = 38
+C_VB_RF, C_VB_LO, C_NBIAS = 12, 30, 20
+R_DEG = dict(w=6, l=3.9)
+R_RF_BIAS = dict(w=0.69, l=9.7)
+R_LO_BIAS = dict(w=0.69, l=20)
+R_RF_REPLICA = dict(w=0.69, l=8.3)
+R_LO_REPLICA = dict(w=0.69, l=30)
+LOAD_BAR = dict(w=1.41, l=2.41, count=2)   # a side, in parallel, for w 2.85 l 2.6
+
+# DAC slots of two units on one drain, by group (r is the reference). The bit 0
+# unit sits alone in the middle of row 3.
+DAC_SLOTS = ["545545", "453r54", "5r23r5", "5r3215", "45r354", "545545"]
+LONE_ROW = 3
+
+
+# ASSEMBLY
+
+SPINE_GAP = 0.5
+WIDE = {"sp", "sn", "drain_p", "drain_n", "if_p", "if_n", "tail", "src_p", "src_n", "vss", "vdd"}
+LEFT = ["iref", "pref", "rtl", "vb_rf", "if_p", "lop", "drain_p", "sp", "src_p", "gate_p", "vss"]
+RIGHT = ["tail", "nbias", "vdd", "rqd", "vb_lo", "if_n", "lon", "drain_n", "sn", "src_n", "gate_n", "vss@r"]
+DAC_SPINES = (["vss@dac", "vdd@dac", "nbias@dac", "if_p@dac", "if_n@dac"]
+              + [f"group{k}" for k in range(6)] + [f"bar{k}" for k in range(6)] + [f"trim{k}" for k in range(6)])
+DAC_NAMES = {"if_p": "if_p@dac", "if_n": "if_n@dac", "nbias": "nbias@dac"}
+BOTTOM_PINS = ["gate_p", "src_p", "iref", "tail", "src_n", "gate_n"]
+TOP_PINS = ["if_p@dac", "if_n@dac"] + [f"trim{k}" for k in range(6)]
+
+
+def unit_row(slots, lone):
+    nets = {"r": "nbias", **{str(k): f"group{k}" for k in range(6)}}
+    segments = [[[], ["vss"]]]
+    for index, slot in enumerate(slots):
+        if lone and index == len(slots) // 2:
+            segments.append([["nbias"], ["group0", "vss"]])
+        segments[-1][0] += ["nbias", "nbias"]
+        segments[-1][1] += [nets[slot], "vss"]
+    return [g for g, _ in segments], [s for _, s in segments]
+
+
+def switch_row():
+    strips, gates = ["if_p"], []
+    here, other = "if_p", "if_n"
+    for bit, width in enumerate(SWITCH["w"]):
+        gate = {"if_p": f"trim{bit}", "if_n": f"bar{bit}"}
+        for _ in range(round(width)):
+            gates += [gate[here], gate[other]]
+            strips += [f"group{bit}", other]
+            here, other = other, here
+    return gates, strips
+
+
+def build():
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("mixer_core")
+    spine_x, spine_width, reach = {}, {}, {}
+
+    def row(x_centre, y_bottom, *args, **kwargs):
+        probe = finger_row(gdstk.Cell("probe"), 0, 0, *args, **kwargs)
+        x0, y0, x1, y1 = probe.box
+        return finger_row(cell, snap(x_centre - (x0 + x1) / 2), snap(y_bottom - y0), *args, **kwargs)
+
+    def place_spines(names, x, direction):
+        for name in names:
+            width = 1.0 if name.split("@")[0] in WIDE else 0.6
+            x += direction * width / 2
+            spine_x[name], spine_width[name], reach[name] = snap(x), width, []
+            x += direction * (width / 2 + SPINE_GAP)
+        return x
+
+    def via(name, y, level="met2"):
+        x, half = spine_x[name], spine_width[name] / 2
+        if level == "met2":
+            stack(cell, (x - half, y - 0.2, x + half, y + 0.2), "met2", "met3")
+        else:
+            stack(cell, (x - half, y - 0.3, x + half, y + 0.3), "met3", "met4")
+        reach[name].append(y)
+
+    def to_spine(row_, side, net, name=None):
+        name = name or net
+        box = row_.tracks[(side, net)]
+        x, half = spine_x[name], spine_width[name] / 2
+        if x < box[0]:
+            rect(cell, MET2, x - half, box[1], box[0], box[3])
+        elif x > box[2]:
+            rect(cell, MET2, box[2], box[1], x + half, box[3])
+        via(name, (box[1] + box[3]) / 2)
+
+    def wire(name, x, y, width=0.6):
+        xs = spine_x[name]
+        rect(cell, MET4, min(x, xs), y - width / 2, max(x, xs), y + width / 2)
+        via(name, y, "met4")
+
+    def wire_rows(rows, names=None, bulk=("vss", "vss@r")):
+        names = names or {}
+        for row_ in rows:
+            for (side, net) in list(row_.tracks):
+                if net in ("vss", "vdd"):
+                    for name in (bulk if net == "vss" else ("vdd",) if not names else ("vdd@dac",)):
+                        to_spine(row_, side, net, name)
+                else:
+                    to_spine(row_, side, net, names.get(net, net))
+
+    def head(box, name, dy=0.0):
+        """Takes a resistor head up to met4, dy off its centre, and wires it to a spine."""
+        x = (box[0] + box[2]) / 2
+        y = (box[1] + box[3]) / 2
+        if dy:
+            stack_at(cell, x, y, "met1", "met2")
+            rect(cell, MET2, x - 0.25, min(y, y + dy) - 0.25, x + 0.25, max(y, y + dy) + 0.25)
+            stack_at(cell, x, y + dy, "met2", "met4")
+        else:
+            stack_at(cell, x, y, "met1", "met4")
+        wire(name, x, y + dy)
+
+    def bar(x, y, size, near, far, sign):
+        (ends,), _ = high_po_bars(cell, x, y, size["w"], size["l"])
+        near_end, far_end = (ends[0], ends[1]) if sign > 0 else (ends[1], ends[0])
+        head(near_end, near)
+        head(far_end, far, -1.6)
+
+    def capacitor(x, y, size, top, bottom, side):
+        """A MIM wired to the spines on one side (-1 left, +1 right)."""
+        mim(cell, x, y, size, size)
+        if top in spine_x:
+            wire(top, x if side < 0 else x + size, y + size / 2, 1.0)
+        corner = x - CAPM_MET3 if side < 0 else x + size + CAPM_MET3 - 1.0
+        rect(cell, MET3, corner, y - 2.2, corner + 1.0, y)
+        stack(cell, (corner, y - 2.2, corner + 1.0, y - 1.4), "met3", "met4")
+        wire(bottom, corner + 0.5, y - 1.8, 0.8)
+
+    # TAIL AND REFERENCE
+    # Two rows of shared-source pairs; the reference pair sits mid-row.
+    half = (TAIL["fingers"] + REFERENCE["fingers"]) // 2
+    drains = ["tail"] * (half // 2)
+    drains[len(drains) // 2] = "iref"
+    strips = ["vss"] + [net for drain in drains for net in (drain, "vss")]
+    tails = []
+    y = 3.0
+    for _ in range(2):
+        tails.append(row(0, y, "nfet_01v8", TAIL["w"] / TAIL["fingers"], TAIL["l"], ["iref"] * half, strips, "vss"))
+        y = tails[-1].box[3] + 0.8
+    column = max(abs(v) for t in tails for v in (t.box[0], t.box[2])) + 1.0
+
+    # BIAS ROWS
+    bias_rows = []
+    for kind, w, l, gates, strips, bulk in (
+        ("nfet_01v8", FEED["w"] / FEED["fingers"], FEED["l"], ["iref"] * 2, ["vss", "pref", "vss"], "vss"),
+        ("nfet_01v8", RF_REPLICA["w"], RF_REPLICA["l"], ["vb_rf"], ["rtl", "vb_rf"], "vss"),
+        ("nfet_01v8_lvt", LO_REPLICA["w"], LO_REPLICA["l"], ["vb_lo"], ["rqd", "vb_lo"], "vss"),
+        ("pfet_01v8", PMOS["finger"], PMOS["l"], ["pref"] * 12,
+         ["pref", "vdd", "pref", "vdd", "vb_rf", "vdd", "vb_rf", "vdd", "vb_rf", "vdd", "vb_lo", "vdd", "vb_lo"], "vdd"),
+        ("pfet_01v8", PMOS_DAC["w"] / PMOS_DAC["fingers"], PMOS_DAC["l"], ["pref"] * 3,
+         ["nbias", "vdd", "nbias", "vdd"], "vdd"),
+    ):
+        gap = 1.5 if kind == "pfet_01v8" or bias_rows and bias_rows[-1].kind == "pfet_01v8" else 0.8
+        bias_rows.append(row(0, y + gap - 0.8, kind, w, l, gates, strips, bulk))
+        y = bias_rows[-1].box[3] + 0.8
+
+    # RF PAIR
+    # ABBA over BAAB; the pair's sources are separate, so each group of
+    # fingers has its own diffusion.
+    pair_w = PAIR["w"] / PAIR["fingers"]
+    single = {"p": (["gate_p"] * 2, ["sp", "drain_p", "sp"]), "n": (["gate_n"] * 2, ["sn", "drain_n", "sn"])}
+    double = {"p": (["gate_p"] * 4, ["sp", "drain_p", "sp", "drain_p", "sp"]),
+              "n": (["gate_n"] * 4, ["sn", "drain_n", "sn", "drain_n", "sn"])}
+    pairs = []
+    y += 0.7
+    pair_bottom = y
+    for outer, inner in (("p", "n"), ("n", "p")):
+        groups = [single[outer], double[inner], single[outer]]
+        pairs.append(row(0, y, "nfet_01v8", pair_w, PAIR["l"], [g for g, _ in groups], [s for _, s in groups], "vss"))
+        y = pairs[-1].box[3] + 0.8
+
+    # SWITCHING QUAD
+    # A period holds one finger each of m1, m2, m4 and m3; the second half
+    # runs backwards, so each device and each LO phase is centred mid-row.
+    forward_strips = ["if_p", "drain_p", "if_n", "drain_n"] * (QUAD["fingers"] // 2) + ["if_p"]
+    forward_gates = ["lop", "lon"] * QUAD["fingers"]
+    quad = row(0, y + 0.7, "nfet_01v8_lvt", QUAD["w"] / QUAD["fingers"], QUAD["l"],
+               forward_gates + forward_gates[::-1], forward_strips + forward_strips[-2::-1], "vss")
+    y = quad.box[3] + 2.0
+
+    # LOADS
+    # Bars bottom up: dummy, if_p, if_n, if_p, if_n, dummy.
+    loads, dummies = high_po_bars(cell, -LOAD_BAR["l"] / 2, y + 1.0, LOAD_BAR["w"], LOAD_BAR["l"],
+                                  count=2 * LOAD_BAR["count"], dummies=1)
+    vdd_join = join_bars(cell, dummies[:1] + loads + dummies[1:], 0)
+    loads_top = dummies[-1][0][3]
+    rail_y = loads_top + 4.0
+    rect(cell, MET1, vdd_join[0], vdd_join[1], vdd_join[0] + 1.0, rail_y)
+
+    # CHANNELS
+    left_edge = place_spines(LEFT, -column, -1)
+    right_edge = place_spines(RIGHT, column, 1)
+    rail = stack(cell, (left_edge + 1.0, rail_y - 1.0, right_edge - 1.0, rail_y + 1.0), "met1", "met2")
+    via("vdd", rail_y)
+
+    # COLUMN WIRING
+    wire_rows(tails + bias_rows + pairs + [quad])
+    for index, name in ((0, "if_p"), (1, "if_n")):
+        bars = loads[index::2]
+        x = bars[0][1][0] + 0.4 if index == 0 else bars[0][1][2] - 0.4
+        for ends in bars:
+            stack_at(cell, x, (ends[1][1] + ends[1][3]) / 2, "met1", "met2", 0.4)
+        low = (bars[0][1][1] + bars[0][1][3]) / 2
+        top = loads_top + 1.0 + 0.9 * index
+        rect(cell, MET2, x - 0.2, low - 0.2, x + 0.2, top + 0.3)
+        stack_at(cell, x, top, "met2", "met4", 0.6)
+        wire(name, x, top)
+
+    # SIDE BLOCKS
+    lo_pins = {}
+    for sign, suffix in ((-1, "p"), (1, "n")):
+        near = (left_edge if sign < 0 else right_edge) + sign * 1.0
+
+        def at(offset, width):
+            return near + offset if sign > 0 else near - offset - width
+
+        # replica resistors and decoupling
+        if sign < 0:
+            bar(at(RES_HEAD + 0.5, R_RF_REPLICA["l"]), 6.0, R_RF_REPLICA, "rtl", "vss", sign)
+            capacitor(at(1.5, C_VB_RF), 12.0, C_VB_RF, "vb_rf", "vss", -sign)
+        else:
+            bar(at(RES_HEAD + 0.5, R_LO_REPLICA["l"]), 6.0, R_LO_REPLICA, "rqd", "vss@r", sign)
+            capacitor(at(1.5, C_VB_LO), 12.0, C_VB_LO, "vb_lo", "vss@r", -sign)
+            capacitor(at(1.5, C_NBIAS), 46.0, C_NBIAS, "nbias", "vss@r", -sign)
+
+        # degeneration resistor, its li body between wide contacted ends
+        r_y = pair_bottom + 1.0
+        r_x = at(2.5, R_DEG["l"])
+        lead, pad = li_resistor(cell, r_x, r_y, R_DEG["w"], R_DEG["l"], lead=2.0, pad=2.0)
+        # The ends reach met4 only on their lower (source) or upper third, so
+        # the wires of the source and of C_ex can cross the other end.
+        inner, outer = (lead, pad) if sign > 0 else (pad, lead)
+        stack(cell, inner, "li" if sign > 0 else "met1", "met3")
+        stack(cell, outer, "met1" if sign > 0 else "li", "met3")
+        stack(cell, (inner[0], inner[1], inner[2], inner[1] + 2.0), "met3", "met4")
+        stack(cell, (outer[0], outer[3] - 2.0, outer[2], outer[3]), "met3", "met4")
+        wire("s" + suffix, (inner[0] + inner[2]) / 2, inner[1] + 1.0, 1.0)
+        wire("src_" + suffix, (outer[0] + outer[2]) / 2, outer[3] - 1.0, 1.0)
+
+        # RF gate bias and C_ex
+        bias_y = r_y + R_DEG["w"] + 2.6
+        bar(at(RES_HEAD + 0.5, R_RF_BIAS["l"]), bias_y, R_RF_BIAS, "gate_" + suffix, "vb_rf", sign)
+        capacitor(at(RES_HEAD * 3 + R_RF_BIAS["l"] + 1.5, C_EX), r_y + 2.5, C_EX, "gate_" + suffix, "s" + suffix, -sign)
+
+        # LO bias and coupling
+        lo_y = r_y + C_EX + 6.0
+        bar(at(RES_HEAD + 0.5, R_LO_BIAS["l"]), lo_y, R_LO_BIAS, "lo" + suffix, "vb_lo", sign)
+        cap_x = at(1.5, C_LO)
+        capacitor(cap_x, lo_y + 5.0, C_LO, "lo_" + suffix, "lo" + suffix, -sign)
+        lo_pins[suffix] = (cap_x + (0 if sign < 0 else C_LO), lo_y + 5.0 + C_LO / 2)
+    lo_top = lo_y + 5.0 + C_LO
+
+    # TRIM DAC
+    # Its own channel runs left of its rows; the inverters sit nearest the rail.
+    dac_y = max(lo_top, rail_y) + 4.0
+    dac_left = -8.0
+    place_spines(DAC_SPINES, dac_left, -1)
+    dac_centre = dac_left + 34.0
+    dac_rows = []
+    y = dac_y
+    names = [f"trim{k}" for k in range(6)]
+    pairs_of = [(names[k], names[k + 1]) for k in range(0, 6, 2)]
+    for kind, w, bulk in (("pfet_01v8", INVERTER["wp"], "vdd"), ("nfet_01v8", INVERTER["wn"], "vss")):
+        gates = [[f"trim{k}", f"trim{k + 1}"] for k in range(0, 6, 2)]
+        strips = [[f"bar{k}", bulk, f"bar{k + 1}"] for k in range(0, 6, 2)]
+        dac_rows.append(row(dac_centre, y, kind, w, INVERTER["l"], gates, strips, bulk))
+        y = dac_rows[-1].box[3] + 1.5
+    gates, strips = switch_row()
+    dac_rows.append(row(dac_centre, y, "nfet_01v8", 1, SWITCH["l"], gates, strips, "vss"))
+    y = dac_rows[-1].box[3] + 0.8
+    width = 2 * len(DAC_SLOTS[0])
+    for index in range(len(DAC_SLOTS) + 2):
+        if index in (0, len(DAC_SLOTS) + 1):
+            gates, strips = ["vss"] * width, ["vss"] * (width + 1)
+        else:
+            gates, strips = unit_row(DAC_SLOTS[index - 1], index - 1 == LONE_ROW)
+        dac_rows.append(row(dac_centre, y, "nfet_01v8", UNIT["w"], UNIT["l"], gates, strips, "vss"))
+        y = dac_rows[-1].box[3] + 0.8
+    wire_rows(dac_rows, DAC_NAMES, bulk=("vss@dac",))
+    via("vdd@dac", rail_y)
+    join_y = (rail_y + dac_y) / 2
+    for main, branch, offset in (("if_p", "if_p@dac", 0.0), ("if_n", "if_n@dac", 1.2), ("nbias", "nbias@dac", 2.4)):
+        via(main, join_y + offset, "met4")
+        wire(branch, spine_x[main], join_y + offset)
+
+    # RING, PINS AND SPINES
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    ring = (x0 - 3.0, y0 - 3.0, x1 + 3.0, y1 + 3.0)
+    width = 1.0
+    for box in ((ring[0], ring[1], ring[2], ring[1] + width), (ring[0], ring[3] - width, ring[2], ring[3]),
+                (ring[0], ring[1], ring[0] + width, ring[3]), (ring[2] - width, ring[1], ring[2], ring[3])):
+        rect(cell, TAP, *box)
+        rect(cell, PSDM, box[0] - IMPLANT_ENCLOSURE, box[1] - IMPLANT_ENCLOSURE,
+             box[2] + IMPLANT_ENCLOSURE, box[3] + IMPLANT_ENCLOSURE)
+        cuts(cell, LICON, box, LICON_SIZE, LICON_SPACE, LICON_TAP_END)
+        stack(cell, box, "li", "met2")
+    via("vss", ring[1] + width / 2)
+    via("vss@r", ring[1] + width / 2)
+    via("vss@dac", ring[3] - width / 2)
+    for name in BOTTOM_PINS:
+        reach[name].append(ring[1] - 1.5)
+        label(cell, name, "met3", spine_x[name], ring[1] - 1.3)
+    for name in TOP_PINS:
+        reach[name].append(ring[3] + 1.5)
+        label(cell, name.split("@")[0], "met3", spine_x[name], ring[3] + 1.3)
+    for suffix, (x, y) in lo_pins.items():
+        edge = ring[0] - 1.5 if suffix == "p" else ring[2] + 1.5
+        rect(cell, MET4, min(x, edge), y - 1.0, max(x, edge), y + 1.0)
+        label(cell, "lo_" + suffix, "met4", edge + (0.5 if suffix == "p" else -0.5), y)
+    label(cell, "vss", "met2", ring[0] + width / 2, (ring[1] + ring[3]) / 2)
+    label(cell, "vdd", "met2", rail[0] + 0.5, rail_y)
+    for name, ys in reach.items():
+        if ys:
+            x, half = spine_x[name], spine_width[name] / 2
+            rect(cell, MET3, x - half, min(ys) - 0.4, x + half, max(ys) + 0.4)
+    return library, cell
+
+
+# PICTURE
+
+COLOURS = {NWELL: "#d8d8a0", DIFF: "#3c9c3c", TAP: "#3c9c3c", POLY: "#c03030", LI: "#8060c0",
+           MET1: "#4060ff", MET2: "#e08020", MET3: "#20a0a0", MET4: "#a040a0", CAPM: "#606060",
+           RPM: "#ffb0b0"}
+
+
+def picture(cell, path, dpi=150):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(7, 7 * (y1 - y0) / (x1 - x0)))
+    for layer, colour in COLOURS.items():
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
+    for text in cell.labels:
+        axes.text(*text.origin, text.text, fontsize=4)
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    figure.tight_layout()
+    figure.savefig(path, dpi=dpi)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/mixer_core.gds")
+    parser.add_argument("--png")
+    arguments = parser.parse_args()
+    library, cell = build()
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"mixer_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    if arguments.png:
+        picture(cell, arguments.png)
