@@ -318,7 +318,7 @@ def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True
     for k, net in enumerate(gate_nets):
         centre = bottom - k * track_pitch
         row.tracks[("gate", net)] = rect(cell, MET2, track_x0, centre - TRACK / 2, track_x1, centre + TRACK / 2)
-    bulk_bottom = bottom - len(gate_nets) * track_pitch + TRACK / 2 - TAP_HEIGHT / 2
+    bulk_bottom = bottom - max(len(gate_nets), 1) * track_pitch + TRACK / 2 - TAP_HEIGHT / 2
     row.tracks[("gate", bulk)] = tap_strip(cell, track_x0, track_x1, bulk_bottom, "p" if polarity == "n" else "n")
 
     # stubs down or up to their own track
@@ -696,10 +696,10 @@ def build():
         wire("s" + suffix, (inner[0] + inner[2]) / 2, inner[1] + 1.0, 1.0)
         wire("src_" + suffix, (outer[0] + outer[2]) / 2, outer[3] - 1.0, 1.0)
 
-        # RF gate bias and C_ex
+        # RF gate bias and C_ex, whose bottom plate wire meets the source's
         bias_y = r_y + R_DEG["w"] + 2.6
         bar(at(RES_HEAD + 0.5, R_RF_BIAS["l"]), bias_y, R_RF_BIAS, "gate_" + suffix, "vb_rf", sign)
-        capacitor(at(RES_HEAD * 3 + R_RF_BIAS["l"] + 1.5, C_EX), r_y + 2.5, C_EX, "gate_" + suffix, "s" + suffix, -sign)
+        capacitor(at(RES_HEAD * 3 + R_RF_BIAS["l"] + 1.5, C_EX), r_y + 2.8, C_EX, "gate_" + suffix, "s" + suffix, -sign)
 
         # LO bias and coupling
         lo_y = r_y + C_EX + 6.0
@@ -746,11 +746,19 @@ def build():
     (x0, y0), (x1, y1) = cell.bounding_box()
     ring = (x0 - 3.0, y0 - 3.0, x1 + 3.0, y1 + 3.0)
     width = 1.0
-    for box in ((ring[0], ring[1], ring[2], ring[1] + width), (ring[0], ring[3] - width, ring[2], ring[3]),
-                (ring[0], ring[1], ring[0] + width, ring[3]), (ring[2] - width, ring[1], ring[2], ring[3])):
+    inset = width + 0.5
+    for box, inner in (((ring[0], ring[1], ring[2], ring[1] + width), None),
+                       ((ring[0], ring[3] - width, ring[2], ring[3]), None),
+                       ((ring[0], ring[1], ring[0] + width, ring[3]), (ring[1] + inset, ring[3] - inset)),
+                       ((ring[2] - width, ring[1], ring[2], ring[3]), (ring[1] + inset, ring[3] - inset))):
         rect(cell, TAP, *box)
         rect(cell, PSDM, box[0] - IMPLANT_ENCLOSURE, box[1] - IMPLANT_ENCLOSURE,
              box[2] + IMPLANT_ENCLOSURE, box[3] + IMPLANT_ENCLOSURE)
+        for level in ("li", "met1", "met2"):
+            rect(cell, METAL[level], *box)
+        # the sides leave the corners' cuts to the top and bottom
+        if inner:
+            box = (box[0], inner[0], box[2], inner[1])
         cuts(cell, LICON, box, LICON_SIZE, LICON_SPACE, LICON_TAP_END)
         stack(cell, box, "li", "met2")
     via("vss", ring[1] + width / 2)
