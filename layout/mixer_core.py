@@ -717,8 +717,6 @@ def build():
     dac_centre = dac_left + 34.0
     dac_rows = []
     y = dac_y
-    names = [f"trim{k}" for k in range(6)]
-    pairs_of = [(names[k], names[k + 1]) for k in range(0, 6, 2)]
     for kind, w, bulk in (("pfet_01v8", INVERTER["wp"], "vdd"), ("nfet_01v8", INVERTER["wn"], "vss")):
         gates = [[f"trim{k}", f"trim{k + 1}"] for k in range(0, 6, 2)]
         strips = [[f"bar{k}", bulk, f"bar{k + 1}"] for k in range(0, 6, 2)]
