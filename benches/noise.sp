@@ -1,4 +1,8 @@
 noise figure estimate of the mixer from .noise with the quad at balance
+.include $ROOT/spice/rf_mute.spice
+.include $ROOT/spice/input_match.spice
+.include $ROOT/spice/degeneration_coils.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer.spice
 .include $ROOT/benches/fixture.spice
@@ -32,24 +36,22 @@ set wr_singlescale
 set wr_vecnames
 
 * TRANSCONDUCTOR AT THE RF
-* The summary lists each device's share. The quad, loads and DAC are left out of
-* the stage, which holds the RF pair, its resistors, the match and the coils.
+* The drain nets keep their names in the extracted core, and with the quad at balance the
+* port's signal cancels at the IF pins, so the RF stage is read at the drains. Every device
+* of the core counts in the total, which makes the estimate an upper bound.
 noise v(xdut.xcore.drain_p, xdut.xcore.drain_n) vrf lin 3 890e6 910e6 1
 setplot noise1
+let total = onoise_spectrum^2
 let source = onoise_rrfp^2 + onoise_rrfn^2
-let pair = onoise.m.xdut.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xgm.xmn.msky130_fd_pr__nfet_01v8^2
-let degeneration = onoise_r.xdut.xcore.xgm.xrdp.rsky130_fd_pr__res_generic_po^2 + onoise_r.xdut.xcore.xgm.xrdn.rsky130_fd_pr__res_generic_po^2
-let bias = onoise_r.xdut.xcore.xgm.xrbp.rbody^2 + onoise_r.xdut.xcore.xgm.xrbp.rhead^2 + onoise_r.xdut.xcore.xgm.xrbn.rbody^2 + onoise_r.xdut.xcore.xgm.xrbn.rhead^2
-let match = onoise_r.xdut.xmatch.rsp^2 + onoise_r.xdut.xmatch.rsn^2 + onoise_r.xdut.xmatch.rbp^2 + onoise_r.xdut.xmatch.rbn^2 + onoise_r.xdut.xmatch.rlp^2 + onoise_r.xdut.xmatch.rln^2
-let coils = onoise_r.xdut.xcoil.rp^2 + onoise_r.xdut.xcoil.rn^2
-wrdata noise_rf source pair degeneration bias match coils
+wrdata noise_rf total source
 destroy all
 
-* LOADS AT THE IF
+* IF PINS
+* Loads, DAC and the quad at balance, all that reaches the IF pins.
 noise v(if_p, if_n) vrf lin 3 40e6 50e6 1
 setplot noise1
-let loads = onoise_r.xdut.xcore.xload.xrp.rbody^2 + onoise_r.xdut.xcore.xload.xrp.rhead^2 + onoise_r.xdut.xcore.xload.xrn.rbody^2 + onoise_r.xdut.xcore.xload.xrn.rhead^2
-wrdata noise_if loads
+let total = onoise_spectrum^2
+wrdata noise_if total
 destroy all
 
 * CONVERSION GAIN AT -40 DBM

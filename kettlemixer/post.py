@@ -104,25 +104,24 @@ def temperature():
 def noise_estimate(path):
     kelvin = temperature()
     data = records.read_wrdata(os.path.join(path, "noise_rf"))
-    parts = ("pair", "degeneration", "bias", "match", "coils")
-    frequency, source, *stage = records.require(data, "frequency", "source", *parts)
-    at_rf = [float(sparams.at_frequency(frequency, density, RF).real) for density in [source, *stage]]
-    if at_rf[0] <= 0:
+    frequency, total, source = records.require(data, "frequency", "total", "source")
+    total_rf = float(sparams.at_frequency(frequency, total, RF).real)
+    source_rf = float(sparams.at_frequency(frequency, source, RF).real)
+    if source_rf <= 0:
         raise BenchError("the source resistors make no noise at the RF")
-    transconductor = 1 + sum(at_rf[1:]) / at_rf[0]
-    shares = ", ".join(f"{name} {value / at_rf[0]:.3f}" for name, value in zip(parts, at_rf[1:]))
+    transconductor = total_rf / source_rf
 
     data = records.read_wrdata(os.path.join(path, "noise_if"))
-    frequency, loads = records.require(data, "frequency", "loads")
-    load = float(sparams.at_frequency(frequency, loads, IF).real)
+    frequency, total_if = records.require(data, "frequency", "total")
+    load = float(sparams.at_frequency(frequency, total_if, IF).real)
 
     data = records.read_wrdata(os.path.join(path, "noise_gain"))
     time, port, output = records.require(data, "time", "rf", "ifd")
     gain = gain_db(time, port, output, NOISE_SETTLE)
 
     estimate = noise.ssb_noise_figure(transconductor, load, 10 ** (gain / 20), kelvin)
-    print(f"estimate: transconductor DSB factor {transconductor:.3f} ({shares} of the source)")
-    print(f"estimate: conversion gain {gain:.2f} dB, load density {load:.3g} V^2/Hz")
+    print(f"estimate: noise factor at the drains {transconductor:.3f}, every device of the core counted")
+    print(f"estimate: conversion gain {gain:.2f} dB, IF pin density {load:.3g} V^2/Hz")
     print(f"estimate: terms source {estimate.source:.3f}, transconductor {estimate.transconductor:.3f}, load {estimate.load:.3f}")
     emit("nf_ssb_db", estimate.figure_db)
 
