@@ -3,8 +3,8 @@
 * 900 MHz, so each carries a series resistance of abs(X) / 10.
 .subckt input_match rf_p rf_n gate_p gate_n vss
 .param fq = 900e6
-.param lser = 25.7n        ; resonates the gate capacitance less the coil
-.param cshunt = 0.3p     ; trims the real part to 50 ohm at the port
+.param lser = 35n        ; resonates the gate capacitance less the coil
+.param cshunt = 0.2p     ; trims the real part to 50 ohm at the port
 .param cblock = 6p       ; DC block, kept small so the gate bias settles in tens of ns
 .param rl = {2 * 3.14159265 * fq * lser / 10}
 .param rcs = {1 / (2 * 3.14159265 * fq * cshunt) / 10}

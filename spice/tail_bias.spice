@@ -19,9 +19,9 @@ xmplo vb_lo pref vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 nf=3 ad=3.92 as=3.92
 xmpdac nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.5 nf=3 ad=1.96 as=1.96 pd=14.4 ps=14.4
 
 * RF GATE REPLICA
-* One RF device at the pair's current density (80 uA in 2.66 um) over 4.3 kohm, so vb_rf
+* One RF device at the pair's current density (80 uA in 2.96 um) over 4.3 kohm, so vb_rf
 * is Vgs above a 0.34 V tail node and tracks Vth.
-xmrrf vb_rf vb_rf rtl vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.15 nf=1 ad=0.77 as=0.77 pd=5.9 ps=5.9
+xmrrf vb_rf vb_rf rtl vss sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 nf=1 ad=0.86 as=0.86 pd=6.5 ps=6.5
 xrtl rtl vss vss sky130_fd_pr__res_high_po w=0.69 l=8.3
 
 * LO GATE REPLICA
