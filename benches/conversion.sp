@@ -15,9 +15,10 @@ iref refsupply iref 100u
 * One run holds five levels. The first settles for 240 ns with the LO on, and every
 * later step settles for 60 ns, so each level ends with a coherent 22.222 ns record
 * of 20 RF, 19 LO and 1 IF cycle. The envelope is the open-circuit amplitude a side,
-* and the available power is (2 a)^2 / (8 * 100 ohm): -40, -20, -14, -10 and -6 dBm.
-venvelope envelope 0 pwl(0 4.4721m 322.2222n 4.4721m 322.3222n 44.721m 404.4444n 44.721m
-+ 404.5444n 89.231m 486.6666n 89.231m 486.7666n 141.42m 568.8888n 141.42m 568.9888n 224.14m)
+* and the available power is (2 a)^2 / (8 * 100 ohm): -40, -19, -16, -13 and -10 dBm.
+* The upper four are 3 dB apart, so P1dB is bracketed within 3 dB anywhere from -19 to -10 dBm.
+venvelope envelope 0 pwl(0 4.4721m 322.2222n 4.4721m 322.3222n 50.178m 404.4444n 50.178m
++ 404.5444n 70.879m 486.6666n 70.879m 486.7666n 100.12m 568.8888n 100.12m 568.9888n 141.42m)
 brfp rfsp 0 v = v(envelope) * sin(2 * pi * 900e6 * time)
 brfn rfsn 0 v = -v(envelope) * sin(2 * pi * 900e6 * time)
 rrfp rfsp rf_p 50
