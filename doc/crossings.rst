@@ -1,0 +1,168 @@
+Crossings of the ranges
+=======================
+
+The three sign-off corners tie the supply, the temperature and the resistor
+and capacitor corners to the process corner. We ran the mixer at four
+crossings of those ranges, after the gain was traded back from P1dB, to see
+whether a block stops working or a specification row is missed where the
+ranges do not move together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``ss_cold_rlow``
+     - ss
+     - 1.62 V
+     - -20 C
+     - low
+   * - ``ff_hot_lowv``
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ``ss_hot_lowv``
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ``ff_cold_rhigh``
+     - ff
+     - 1.98 V
+     - -20 C
+     - high
+
+The crossings are defined in a scratch configuration outside ``signoff/``,
+``build/crossings/mixer_crossings.toml``, which is not committed. It
+includes the locked limits, copies the library and benches of
+``signoff/mixer.toml`` and adds the four corners above. Each figure comes
+from the transistor schematic, and each bench was run once at each crossing
+with this command (the comparator also with ``--samples 2``):
+
+.. code-block:: sh
+
+   signoff sim build/crossings/mixer_crossings.toml BENCH --corner NAME --samples 0
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+     - Result
+     - Specification
+   * - ``ss_cold_rlow``
+     - conversion
+     - gain, P1dB
+     - 13.18 dB, -14.6 dBm
+     - met
+   * - ``ss_cold_rlow``
+     - s11
+     - S11 at 900 MHz
+     - -15.0 dB
+     - met
+   * - ``ss_cold_rlow``
+     - power
+     - supply power
+     - 4.26 mW
+     - met
+   * - ``ss_cold_rlow``
+     - comparator
+     - offset, no mismatch and draw 1
+     - 0.00 mV, -0.35 mV
+     - met
+   * - ``ff_hot_lowv``
+     - conversion
+     - gain, P1dB
+     - 11.93 dB, -13.6 dBm
+     - met
+   * - ``ff_hot_lowv``
+     - s11
+     - S11 at 900 MHz
+     - -16.2 dB
+     - met
+   * - ``ff_hot_lowv``
+     - power
+     - supply power
+     - 4.39 mW
+     - met
+   * - ``ff_hot_lowv``
+     - comparator
+     - offset, no mismatch and draw 1
+     - 0.00 mV, -0.57 mV
+     - met
+   * - ``ss_hot_lowv``
+     - conversion
+     - gain, P1dB
+     - 11.67 dB, -15.6 dBm
+     - met
+   * - ``ss_hot_lowv``
+     - s11
+     - S11 at 900 MHz
+     - -16.2 dB
+     - met
+   * - ``ss_hot_lowv``
+     - power
+     - supply power
+     - 4.46 mW
+     - met
+   * - ``ss_hot_lowv``
+     - comparator
+     - offset, no mismatch and draw 1
+     - 0.00 mV, -0.49 mV
+     - met
+   * - ``ff_cold_rhigh``
+     - conversion
+     - gain, P1dB
+     - 14.05 dB, -14.3 dBm
+     - met
+   * - ``ff_cold_rhigh``
+     - s11
+     - S11 at 900 MHz
+     - -16.8 dB
+     - met
+   * - ``ff_cold_rhigh``
+     - power
+     - supply power
+     - 5.47 mW
+     - met
+   * - ``ff_cold_rhigh``
+     - comparator
+     - offset, no mismatch and draw 1
+     - 0.00 mV, -0.92 mV
+     - met
+
+Every block worked at every crossing and no specification row was missed.
+The comparator's second draw gave -1.29 to -1.68 mV over the crossings, and
+its row (sigma at most 2 mV) held on the two draws at each.
+
+Findings
+--------
+
+- The lowest gain and the lowest P1dB of all seven corners are at
+  ``ss_hot_lowv`` (11.67 dB, -15.6 dBm), below ff_hot (12.06 dB). Slow
+  devices at 85 C give the least gm, and 1.62 V with high resistors leaves
+  the quad the least Vds. We propose it as a project row for the
+  conversion bench, because it is the corner the extracted core is most
+  likely to miss first.
+- At ``ss_hot_lowv`` the IF common mode falls to 0.96 V and ``vb_lo`` rises
+  to 1.39 V, which leaves the PMOS feed 0.23 V. Both are lower than at
+  ss_cold (1.00 V, 0.27 V).
+- At ``ss_cold_rlow`` the tail node sits at 0.23 V, because the low replica
+  resistor lowers it, close to where the LO ripple pushed the tail into
+  triode in the first cut. The gain there is still 13.2 dB.
+- At ``ff_cold_rhigh`` the DAC step is 1.41 mV, the largest of all
+  corners and close to the 1.5 mV limit, since the high resistors and the
+  fast devices both raise it.
+
+The bias figures come from an operating point with the LO at balance and a
+200 ns transient with the LO running, in a scratch deck run at each
+crossing. The P1dB at every crossing lies between two conversion levels
+3 dB apart.
