@@ -1,4 +1,8 @@
 conversion gain and input compression of the mixer
+.include $ROOT/spice/rf_mute.spice
+.include $ROOT/spice/input_match.spice
+.include $ROOT/spice/degeneration_coils.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer.spice
 .include $ROOT/benches/fixture.spice

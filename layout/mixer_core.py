@@ -462,7 +462,7 @@ R_RF_BIAS = dict(w=0.69, l=9.7)
 R_LO_BIAS = dict(w=0.69, l=20)
 R_RF_REPLICA = dict(w=0.69, l=8.3)
 R_LO_REPLICA = dict(w=0.69, l=30)
-LOAD_BAR = dict(w=1.41, l=2.41, count=2)   # a side, in parallel, for w 2.85 l 2.6
+LOAD_BAR = dict(w=1.41, l=2.63, count=2)   # a side, in parallel: 864 ohm each with its head at tt
 
 # DAC slots of two units on one drain, by group (r is the reference). The bit 0
 # unit sits alone in the middle of row 3.

@@ -5,14 +5,4 @@ xload vdd if_p if_n vss loads
 xbias vdd iref tail vb_rf vb_lo nbias vss tail_bias
 xdac if_p if_n nbias trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_dac
 
-* WIRE LOAD
-* Estimates until the core is drawn: the RF pair to quad runs are the long ones.
-cwdp drain_p vss 30f
-cwdn drain_n vss 30f
-cwrf vb_rf vss 15f
-cwlo vb_lo vss 15f
-cwnb nbias vss 40f
-cwip if_p vss 40f
-cwin if_n vss 40f
-cwtl tail vss 30f
 .ends mixer_core

@@ -12,10 +12,7 @@ xccp lo_p lop sky130_fd_pr__cap_mim_m3_1 w=38 l=38   ; 2.9 pF, 64 ohm at 855 MHz
 xccn lo_n lon sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * GATE BIAS
-xrbp vb_lo lop vss sky130_fd_pr__res_high_po w=0.69 l=20   ; 10 kohm, 30 ns with the coupling capacitor
-xrbn vb_lo lon vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrbp vb_lo lop vss sky130_fd_pr__res_high_po_0p69 l=20   ; 10 kohm, 30 ns with the coupling capacitor
+xrbn vb_lo lon vss sky130_fd_pr__res_high_po_0p69 l=20
 
-* WIRE LOAD
-cwlp lop vss 20f
-cwln lon vss 20f
 .ends switching_quad

@@ -19,16 +19,16 @@ xmplo vb_lo pref vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 nf=3 ad=3.92 as=3.92
 xmpdac nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.5 nf=3 ad=1.96 as=1.96 pd=14.4 ps=14.4
 
 * RF GATE REPLICA
-* One RF device at the pair's current density (80 uA in 2.96 um) over 4.3 kohm, so vb_rf
+* One RF device at the pair's current density (80 uA in 2.96 um) over 4.5 kohm, so vb_rf
 * is Vgs above a 0.34 V tail node and tracks Vth.
 xmrrf vb_rf vb_rf rtl vss sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 nf=1 ad=0.86 as=0.86 pd=6.5 ps=6.5
-xrtl rtl vss vss sky130_fd_pr__res_high_po w=0.69 l=8.3
+xrtl rtl vss vss sky130_fd_pr__res_high_po_0p69 l=8.3
 
 * LO GATE REPLICA
-* One quad device at its balance density (40 uA in 3.9 um) over 14.6 kohm, which stands for
+* One quad device at its balance density (40 uA in 3.9 um) over 15.1 kohm, which stands for
 * the tail node plus 0.25 V across the RF pair.
 xmrlo vb_lo vb_lo rqd vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=0.45 nf=1 ad=1.13 as=1.13 pd=8.4 ps=8.4
-xrqd rqd vss vss sky130_fd_pr__res_high_po w=0.69 l=30
+xrqd rqd vss vss sky130_fd_pr__res_high_po_0p69 l=30
 
 * DAC REFERENCE
 * Ten DAC units at 2 uA each make nbias for the 63 units in the DAC.
@@ -48,8 +48,4 @@ xcdrf vb_rf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcdlo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdn nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* WIRE LOAD
-cwpref pref vss 10f
-cwrtl rtl vss 5f
-cwrqd rqd vss 5f
 .ends tail_bias

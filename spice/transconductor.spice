@@ -17,10 +17,7 @@ rdp sp src_p sky130_fd_pr__res_generic_l1 w=6 l=3.9   ; 8 ohm, the R of the RL d
 rdn sn src_n sky130_fd_pr__res_generic_l1 w=6 l=3.9
 
 * GATE BIAS
-xrbp vb_rf gate_p vss sky130_fd_pr__res_high_po w=0.69 l=9.7   ; 5 kohm: 30 ns with the DC block, and still 16 times the gate's source
-xrbn vb_rf gate_n vss sky130_fd_pr__res_high_po w=0.69 l=9.7
+xrbp vb_rf gate_p vss sky130_fd_pr__res_high_po_0p69 l=9.7   ; 5 kohm: 30 ns with the DC block, and still 16 times the gate's source
+xrbn vb_rf gate_n vss sky130_fd_pr__res_high_po_0p69 l=9.7
 
-* WIRE LOAD
-cwsp sp vss 15f
-cwsn sn vss 15f
 .ends transconductor

@@ -27,8 +27,6 @@ def netlist():
         lines.append(f"xsn{bit} if_n bar{bit} group{bit} vss {device}")
         lines.append(f"xip{bit} bar{bit} trim{bit} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58")
         lines.append(f"xin{bit} bar{bit} trim{bit} vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58")
-        lines.append(f"cwg{bit} group{bit} vss {2 + bit}f")
-        lines.append(f"cwb{bit} bar{bit} vss 3f")
     lines += [".ends trim_dac", ""]
     return "\n".join(lines)
 
