@@ -1,50 +1,89 @@
-Comparator input offset by successive approximation
+comparator input offset at the IF common mode of the mixer, by successive approximation
+.include $ROOT/spice/mixer_core.spice
+.include $ROOT/spice/mixer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The offset is the differential input v(if_p) - v(if_n) at which comp flips.
+* The offset is v(if_p) - v(if_n) at the comparator's pins at which comp flips.
 * comp is 1 above it, so a positive offset_mv means if_p must sit that far above if_n.
 
-.param vdd = 1.8
-.param vcm = {vdd - 0.56}      $ IF common mode follows the supply, 1.06 V at 1.62 V
-.param vdiff = 0
+.param inject = 0
 
-* SUPPLY
+* SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
+cdecap vdd 0 100p
+vreference refsupply 0 {vdd}
+iref refsupply iref 100u
 
-* IF SOURCE
-vif_p source_p 0 {vcm + vdiff/2}
-vif_n source_n 0 {vcm - vdiff/2}
-rif_p source_p if_p 300
-rif_n source_n if_n 300
-cif_p if_p 0 2p
-cif_n if_n 0 2p
+* RF PORT QUIET, 50 OHM A SIDE
+rrfp rf_p 0 50
+rrfn rf_n 0 50
+
+* LO AT BALANCE
+vlop losp 0 0
+vlon losn 0 0
+rlop losp lo_p 50
+rlon losn lo_n 50
+
+* CODE 32, MUTE ON
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+xt5 high 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
+xt4 low 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xt3 low 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xt2 low 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xt1 low 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xt0 low 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xmt high 0 0 vdd vdd mute sky130_fd_sc_hd__buf_8
 
 * CLOCK
 * One evaluation from 5 ns to 30 ns, then the decision is read while the latch holds it.
 vclock clock_in 0 pulse(0 {vdd} 5n 100p 100p 24.9n 50n)
 xclock clock_in 0 0 vdd vdd comp_clk sky130_fd_sc_hd__buf_2
 
-xdut if_p if_n comp_clk comp vdd 0 comparator
+* MIXER, IF LOAD AND DIFFERENTIAL INJECTION
+* The injected current moves the IF differential without touching the core's branch currents.
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer
+rifl if_p if_n 2k
+cifl if_p if_n 1p
+iinject_p 0 if_p {inject}
+iinject_n if_n 0 {inject}
 cload comp 0 5f
 
 .control
 set num_threads=1
+save if_p if_n comp vdd
+
+* IF DIFFERENTIAL AGAINST INJECTION
+* Two operating points give the differential at the pins with no injection and the IF's
+* differential resistance, so the search can be set on the voltage at the pins.
+op
+let differential = v(if_p) - v(if_n)
+let common = (v(if_p) + v(if_n)) / 2
+echo "IF at code 32: differential $&differential V, common mode $&common V"
+set start = "$&differential"
+alterparam inject = 10u
+reset
+op
+let slope = (v(if_p) - v(if_n) - $start) / 10u
+echo "IF differential resistance $&slope ohm"
+set slope = "$&slope"
 
 * SEARCH
 * Every trial restarts from a DC point, so kickback from an earlier trial never reaches it.
-* reset keeps the run's mismatch draw, and 14 halvings of +/-20 mV leave 2.4 uV.
+* reset keeps the run's mismatch draw, and 12 halvings of +/-20 mV at the pins leave 10 uV.
 set low = -0.02
 set high = 0.02
 set failed = 0
+setplot const
 let step = 0
-while step < 14
+while step < 12
   let middle = ($low + $high) / 2
+  let current = (middle - $start) / $slope
   set trial = "$&middle"
-  alterparam vdiff = $trial
+  alterparam inject = $&current
   reset
-  tran 20p 55n
-  let held = (time gt 30.5n) & (time lt 55n)
+  tran 100p 40n
+  let held = (time gt 30.5n) & (time lt 40n)
   let lowest = vecmin(v(comp) + 10 * (1 - held))
   let highest = vecmax(v(comp) - 10 * (1 - held))
   let rail = vecmax(v(vdd))
@@ -63,16 +102,28 @@ while step < 14
 end
 
 * RESULT
+* One more operating point checks that the injection puts the flip point at the pins.
 if $failed = 1
   echo "Error: comp was not a held logic level during precharge"
 else
-  let edge = 0.04 / 2^14
+  let edge = 0.04 / 2^12
   let found = ($low + $high) / 2
   if (found > 0.02 - 2 * edge) | (found < -0.02 + 2 * edge)
     echo "Error: the offset lies outside the +/-20 mV search range"
   else
-    let offset = 1000 * found
-    echo "offset_mv = $&offset"
+    set found = "$&found"
+    let current = (found - $start) / $slope
+    alterparam inject = $&current
+    reset
+    op
+    let pins = v(if_p) - v(if_n)
+    let miss = abs(pins - $found)
+    if miss > edge
+      echo "Error: the pins sit $&miss V away from the flip point"
+    else
+      let offset = 1000 * pins
+      echo "offset_mv = $&offset"
+    end
   end
 end
 .endc

@@ -4,11 +4,12 @@ start-up calibration and conversion of the whole mixer with the SAR logic
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY RAMP AND REFERENCE
-vsupply supply 0 pwl(0 0 50n {vdd})
+* The DC values serve the balance operating point, and the transient ramps from 0 V.
+vsupply supply 0 dc {vdd} pwl(0 0 50n {vdd})
 rsupply supply vdd 0.5
 cdecap vdd 0 100p
-vreference refsupply 0 pwl(0 0 50n {vdd})
-iref refsupply iref pwl(0 0 50n 100u)
+vreference refsupply 0 dc {vdd} pwl(0 0 50n {vdd})
+iref refsupply iref dc 100u pwl(0 0 50n 100u)
 
 * RF PORT, -40 DBM THROUGHOUT
 vrfp rfsp 0 dc 0 sin(0 4.472m 900e6)
@@ -39,13 +40,17 @@ adac [t5_d t4_d t3_d t2_d t1_d t0_d mute_d done_d cclk_d] [t5_b t4_b t3_b t2_b t
 .model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
 
 * The bridges drive through 200 ohm, which also keeps the solver off their ideal edges.
-rt5 t5_b t5_l 200
+* The bridges are low at the operating point, so the hold sources lift trim5 and mute
+* there to give code 32 with the mute on. They are 0 V throughout the transient.
+rt5 t5_b t5_h 200
+vhold5 t5_l t5_h dc {vdd} pwl(0 0 1n 0)
 rt4 t4_b t4_l 200
 rt3 t3_b t3_l 200
 rt2 t2_b t2_l 200
 rt1 t1_b t1_l 200
 rt0 t0_b t0_l 200
-rmt mute_b mute_l 200
+rmt mute_b mute_h 200
+vholdm mute_l mute_h dc {vdd} pwl(0 0 1n 0)
 rdn done_b done 200
 rck cclk_b cclk_l 200
 cdn done 0 5f
@@ -70,6 +75,42 @@ ccomp comp 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set balance = 0
+
+* BALANCE OFFSET
+* Icarus runs once in a process, so an operating point here would leave the SAR dead in the
+* transient. A second ngspice solves it on a copy of this deck with balance set to 1, which
+* keeps the seed and the device order and so the mismatch draw of this run. The copy drops
+* the shell line, so it can never start a copy of its own.
+if $balance = 1
+  op
+  write balance.raw v(supply) v(vdd) v(iref) v(mute) v(done) v(if_p) v(if_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+  quit
+end
+shell sh -c "sed -e '/^shell /d' -e 's/^set balance .*/set balance = 1/' run.sp > balance.sp && ngspice -b balance.sp > balance.log 2>&1"
+
+* Code 32 with the mute on, the LO sources at 0 V and the supply and reference at their DC values
+load balance.raw
+let rail = v(supply)
+let low = 0.1 * rail
+let high = 0.9 * rail
+if (rail < 1.5) | (v(vdd) < 0.99 * rail) | (v(iref) < 0.3)
+  echo "Error: the supply or the reference is not up at the balance operating point"
+  quit 1
+end
+if (v(trim5) < high) | (v(mute) < high) | (v(done) > low)
+  echo "Error: trim5 or mute is not held high at the balance operating point"
+  quit 1
+end
+if (v(trim4) > low) | (v(trim3) > low) | (v(trim2) > low) | (v(trim1) > low) | (v(trim0) > low)
+  echo "Error: a lower trim bit is high at the balance operating point"
+  quit 1
+end
+let balance = 1000 * (v(if_p) - v(if_n))
+echo "offset_balance_mv = $&balance"
+destroy all
+
+* START-UP
 save rf_p rf_n if_p if_n clock reset done
 tran 10p 1200n 0 10p
 let rf = v(rf_p) - v(rf_n)

@@ -146,7 +146,25 @@ def rising(time, values, threshold, after):
     return crossings
 
 
+TRANSIENT_OP = "Transient op started"
+
+
+def balance_converged(path):
+    """Require the log of the balance operating point, solved without falling back to a transient op."""
+    try:
+        with open(os.path.join(path, "balance.log")) as handle:
+            log = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the log of the balance operating point ({error.strerror})") from None
+    if TRANSIENT_OP in log:
+        raise BenchError("the balance operating point only converged as a transient op")
+    errors = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise BenchError(f"the balance operating point ran into errors: {errors[0]}")
+
+
 def startup(path):
+    balance_converged(path)
     data = records.read_wrdata(os.path.join(path, "startup"))
     time, port, output, clock, reset, ready = records.require(data, "time", "rf", "ifd", "clk", "rst", "ready")
     threshold = 0.5 * float(np.max(clock))

@@ -44,6 +44,12 @@ def startup_record(path, gain=3.0, muted=0.01, before=-8e-3, after=1e-3, release
     reset = np.where((time < 0.5e-9) | (time >= release), 1.8, 0.0)
     ready = np.where(time >= done, 1.8, 0.0)
     write(path / "startup", ["time", "rf", "ifd", "clk", "rst", "ready"], [time, rf, ifd, clock, reset, ready])
+    (path / "balance.log").write_text(BALANCE_LOG)
+
+
+BALANCE_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+"""
 
 
 def figures(capsys):
@@ -86,8 +92,30 @@ def test_startup_fails_when_done_never_rises(tmp_path):
         post.startup(str(tmp_path))
 
 
+def test_startup_fails_when_the_balance_point_fell_back_to_a_transient_op(tmp_path):
+    startup_record(tmp_path)
+    (tmp_path / "balance.log").write_text("Transient op started\n" + BALANCE_LOG)
+    with pytest.raises(post.BenchError, match="transient op"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_fails_on_an_error_in_the_balance_log(tmp_path):
+    startup_record(tmp_path)
+    (tmp_path / "balance.log").write_text(BALANCE_LOG + "Error: no convergence in the operating point\n")
+    with pytest.raises(post.BenchError, match="no convergence"):
+        post.startup(str(tmp_path))
+
+
 def test_startup_fails_on_a_missing_record(tmp_path):
+    (tmp_path / "balance.log").write_text(BALANCE_LOG)
     with pytest.raises(ValueError):
+        post.startup(str(tmp_path))
+
+
+def test_startup_fails_on_a_missing_log(tmp_path):
+    startup_record(tmp_path)
+    (tmp_path / "balance.log").unlink()
+    with pytest.raises(post.BenchError, match="balance operating point"):
         post.startup(str(tmp_path))
 
 

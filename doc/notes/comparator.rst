@@ -51,3 +51,32 @@ tt, 30 mismatch samples                0.96 mV sigma
 Note that the filter's own mismatch also reaches the offset. The tail pulls both gates down by
 about 0.1 V at the start of each evaluation, and unequal RC recovery turns part of that common-mode
 kick into a differential error of the order of 0.1 mV. It is included in the mismatch samples.
+
+Bench at the core's common mode
+-------------------------------
+
+The first bench held the inputs at vdd - 0.56 V from ideal sources through 300 ohm. The common
+mode of the real IF differs by corner, because it is set by the load resistors and the branch
+current of the core. The bench now drives the comparator from the whole mixer at DC balance (code
+32, mute on, LO sources at 0 V, RF port terminated), with the 2 kohm and 1 pF IF load across, so
+the tail, the DAC and the loads set the common mode at every corner and supply.
+
+A differential current injected at the IF pins moves the input during the search. The offset is
+read as v(if_p) - v(if_n) at the flip point, so the core's own offset, the loads' mismatch and the
+bias mismatch are left out of it. Two operating points before the search give the pins' differential
+at zero injection and the differential resistance, and one after it confirms the flip point at the
+pins.
+
+To fit the 15 s budget with the whole mixer in the deck, each trial is 40 ns at a 100 ps maximum step
+and the search stops at 10 uV. Four ff_hot samples rerun at the old 20 ps step and 55 ns moved by
+0.01 mV to 0.07 mV, which is under a tenth of the sigma.
+
+=====================================  ================  ===============
+run (30 mismatch samples)              IF common mode    offset sigma
+=====================================  ================  ===============
+tt                                     1.239 V           0.79 mV
+ss_cold                                0.989 V           0.76 mV
+ff_hot                                 1.473 V           0.88 mV
+=====================================  ================  ===============
+
+The comparator holds its 2 mV limit at the real common mode, so it was not resized.
