@@ -81,7 +81,8 @@ set balance = 0
 * Icarus runs once in a process, so an operating point here would leave the SAR dead in the
 * transient. A second ngspice solves it on a copy of this deck with balance set to 1, which
 * keeps the seed and the device order and so the mismatch draw of this run. The copy drops
-* the shell line, so it can never start a copy of its own.
+* the shell line, so it can never start a copy of its own. signoff names the deck run.sp in
+* the run folder, and a missing balance.raw stops the run at load.
 if $balance = 1
   op
   write balance.raw v(supply) v(vdd) v(iref) v(mute) v(done) v(if_p) v(if_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
