@@ -3,12 +3,14 @@ PYTHON      := $(PYTHON_VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS     := tt ss_cold ff_hot
+LAYOUT      := build/layout/mixer_core.gds
 
 include rtl/rtl.mk
 
-.PHONY: all venv netlists tables run check signoff ci clean
+.PHONY: all venv netlists layout tables run check signoff ci two_tone crossings clean
 
-all: venv rtl netlists
+all: venv rtl netlists layout
 
 # PYTHON TOOLS
 $(PYTHON): requirements.txt
@@ -24,27 +26,70 @@ netlists: spice/trim_dac.spice
 spice/trim_dac.spice: spice/trim_dac.py
 	python3 spice/trim_dac.py
 
+# CORE LAYOUT
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/mixer_core.py $(PYTHON)
+	$(PYTHON) layout/mixer_core.py --out $@
+
+# The picture in the datasheet is written by the layout script.
+doc/mixer_core.png: layout/mixer_core.py $(PYTHON)
+	$(PYTHON) layout/mixer_core.py --out $(LAYOUT) --png $@
+
 # GM/ID TABLES
 tables: venv
 	$(PYTHON) -m kettlemixer.gmid --out sizing
 
 # MAIN JOB
-# The whole mixer with the SAR logic, at the typical corner without mismatch.
+# The whole mixer with the SAR logic at the typical corner, on two seeded mismatch
+# draws of the extracted core, so the search has a real offset to trim.
 run: all
-	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 0
+	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2 --seed 7
 
 # TESTS
 check: all
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
+# The configurations run side by side, so the core's single-thread DRC and LVS
+# overlap the benches of the whole mixer. Each log is printed when all have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 ci: check signoff
+
+# TWO TONES ON THE EXTRACTED CORE
+# Outside CI: about 10 minutes a corner. The configuration is the core's own
+# with the two-tone bench added, written into build/.
+build/two_tone.toml: signoff/mixer_core.toml benches/two_tone.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+two_tone: all build/two_tone.toml
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim build/two_tone.toml two_tone --corner $$corner --samples 0 --out build/two_tone/$$corner || exit 1; \
+	done
+
+# CROSSINGS OF THE RANGES
+# Outside CI: each block's shortest bench at the corners that the ranges allow
+# beside the three sign-off corners.
+build/crossings.toml: signoff/mixer.toml benches/crossings.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+CROSSINGS   := ss_cold_rlow ff_hot_lowv ss_hot_lowv ff_cold_rhigh
+
+crossings: all build/crossings.toml
+	@for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim build/crossings.toml conversion s11 power comparator trim --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
 
 clean: clean-rtl
 	rm -rf build
