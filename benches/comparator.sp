@@ -49,6 +49,9 @@ iinject_p 0 if_p {inject}
 iinject_n if_n 0 {inject}
 cload comp 0 5f
 
+
+* KLU runs the extracted core faster than the default sparse solver.
+.option klu
 .control
 set num_threads=1
 save if_p if_n comp vdd

@@ -33,6 +33,9 @@ xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4
 xfix vdd 0 lo_p lo_n if_p if_n mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk bench_fixture
 ccomp comp 0 5f
 
+
+* KLU runs the extracted core faster than the default sparse solver.
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -71,6 +71,9 @@ rifl if_p if_n 2k
 cifl if_p if_n 1p
 ccomp comp 0 5f
 
+
+* KLU runs the extracted core faster than the default sparse solver.
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

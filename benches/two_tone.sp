@@ -10,7 +10,7 @@ two-tone intermodulation of the mixer at 900 and 905 MHz
 
 * The IM3 products sit 50 to 60 dB under the fundamentals, so the run is held to a tight
 * tolerance and a fixed step, and a single-tone run at the same level shows the floor.
-.option reltol=1e-5
+.option reltol=1e-5 klu
 
 .param second = 1
 
