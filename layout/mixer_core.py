@@ -113,8 +113,8 @@ def cuts(cell, layer, box, size, space, margin):
     count_x = max(int(math.floor((x1 - x0 - 2 * margin + space) / (size + space) + 1e-6)), 0)
     count_y = max(int(math.floor((y1 - y0 - 2 * margin + space) / (size + space) + 1e-6)), 0)
     pitch = size + space
-    start_x = (x0 + x1) / 2 - ((count_x - 1) * pitch + size) / 2
-    start_y = (y0 + y1) / 2 - ((count_y - 1) * pitch + size) / 2
+    start_x = snap((x0 + x1) / 2 - ((count_x - 1) * pitch + size) / 2)
+    start_y = snap((y0 + y1) / 2 - ((count_y - 1) * pitch + size) / 2)
     for i in range(count_x):
         for j in range(count_y):
             x = snap(start_x + i * pitch)
@@ -147,9 +147,9 @@ def label(cell, text, level, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
-def tap_strip(cell, x0, x1, y_center, well, top="met2"):
+def tap_strip(cell, x0, x1, y_center, well, top="met2", height=TAP_HEIGHT):
     """A horizontal tap from x0 to x1 carried up to met2; well is 'p' or 'n'."""
-    half = TAP_HEIGHT / 2
+    half = height / 2
     box = rect(cell, TAP, x0, y_center - half, x1, y_center + half)
     implant = PSDM if well == "p" else NSDM
     rect(cell, implant, x0 - IMPLANT_ENCLOSURE, y_center - half - IMPLANT_ENCLOSURE,
@@ -201,7 +201,7 @@ def finger_pitch(l):
     return snap(max(contacted, head + POLY_SPACE))
 
 
-def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True):
+def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True, widths=None, rank=None):
     """Draws one row of fingers with its diffusion bottom-left corner near (x, y).
 
     gates[i] is the net of finger i, which lies between strips[i] and
@@ -212,8 +212,11 @@ def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True
     on their own diffusion unless the end strip is on bulk already, because
     netgen drops a dummy only when all four of its terminals are shorted.
     With join, a net on both sides (bulk, a diode) gets a met3 strap left
-    of the row. Returns a Row.
+    of the row. widths sets the track of a net wider than TRACK (the bulk
+    tap included), and rank the order of tracks outwards from the row.
+    Returns a Row.
     """
+    widths = widths or {}
     segments = list(zip(gates, strips)) if isinstance(gates[0], list) else [(gates, strips)]
     for segment_gates, segment_strips in segments:
         if len(segment_strips) != len(segment_gates) + 1:
@@ -299,27 +302,31 @@ def finger_row(cell, x, y, kind, w, l, gates, strips, bulk, dummies=1, join=True
 
     sd_nets = order(net for net, _ in centres)
     gate_nets = order(net for net, _ in gate_columns)
+    if rank:
+        sd_nets.sort(key=rank.index)
+        gate_nets.sort(key=rank.index)
     joined = [net for net in sd_nets if net in gate_nets] + [bulk] if join else []
     strap_pitch = STRAP + METAL_SPACE["met3"] + 0.1
     strap_x = {net: diff_x0 - 0.6 - k * strap_pitch for k, net in enumerate(joined)}
     track_x0 = min([diff_x0, heads_x0] + [value - STRAP / 2 for value in strap_x.values()]) - 0.3
     track_x1 = max(diff_x1, heads_x1) + 0.3
-    track_pitch = TRACK + TRACK_SPACE
+    tap = widths.get(bulk, TAP_HEIGHT)
+    well = "p" if polarity == "n" else "n"
 
-    top = y + w + 0.35
-    for k, net in enumerate(sd_nets):
-        centre = top + k * track_pitch
-        row.tracks[("sd", net)] = rect(cell, MET2, track_x0, centre - TRACK / 2, track_x1, centre + TRACK / 2)
-    bulk_top = top + len(sd_nets) * track_pitch - TRACK / 2 + TAP_HEIGHT / 2
-    bulk_top = max(bulk_top, y + w + IMPLANT_ENCLOSURE * 2 + TAP_HEIGHT / 2 + 0.05)
-    row.tracks[("sd", bulk)] = tap_strip(cell, track_x0, track_x1, bulk_top, "p" if polarity == "n" else "n")
+    edge = y + w + 0.35 - TRACK / 2
+    for net in sd_nets:
+        row.tracks[("sd", net)] = rect(cell, MET2, track_x0, edge, track_x1, edge + widths.get(net, TRACK))
+        edge += widths.get(net, TRACK) + TRACK_SPACE
+    bulk_top = max(edge, y + w + IMPLANT_ENCLOSURE * 2 + 0.05) + tap / 2
+    row.tracks[("sd", bulk)] = tap_strip(cell, track_x0, track_x1, bulk_top, well, height=tap)
 
-    bottom = head_box[0] - 0.25
-    for k, net in enumerate(gate_nets):
-        centre = bottom - k * track_pitch
-        row.tracks[("gate", net)] = rect(cell, MET2, track_x0, centre - TRACK / 2, track_x1, centre + TRACK / 2)
-    bulk_bottom = bottom - max(len(gate_nets), 1) * track_pitch + TRACK / 2 - TAP_HEIGHT / 2
-    row.tracks[("gate", bulk)] = tap_strip(cell, track_x0, track_x1, bulk_bottom, "p" if polarity == "n" else "n")
+    edge = head_box[0] - 0.25 + TRACK / 2
+    for net in gate_nets:
+        row.tracks[("gate", net)] = rect(cell, MET2, track_x0, edge - widths.get(net, TRACK), track_x1, edge)
+        edge -= widths.get(net, TRACK) + TRACK_SPACE
+    if not gate_nets:
+        edge -= TRACK + TRACK_SPACE
+    row.tracks[("gate", bulk)] = tap_strip(cell, track_x0, track_x1, edge - tap / 2, well, height=tap)
 
     # stubs down or up to their own track
     # A stub on bulk lands on the tap's own met1, whose via1 array would
@@ -401,12 +408,6 @@ def high_po_bars(cell, x, y, w, l, count=1, dummies=0, space=RES_SPACE):
     return bars[dummies:total - dummies], dummy_bars
 
 
-def join_bars(cell, bars, side):
-    """Joins one end of parallel bars with a met1 bar; side is 0 (left) or 1."""
-    boxes = [bar[side] for bar in bars]
-    return rect(cell, MET1, boxes[0][0], boxes[0][1], boxes[-1][2], boxes[-1][3])
-
-
 # LI1 RESISTOR
 
 def li_resistor(cell, x, y, w, l, lead=0.5, pad=1.0):
@@ -425,17 +426,22 @@ def li_resistor(cell, x, y, w, l, lead=0.5, pad=1.0):
 
 # MIM CAPACITOR
 
-def mim(cell, x, y, width, height, tab=1.0):
+def mim(cell, x, y, width, height, tab=1.0, flip=False):
     """A cap_mim_m3_1 with capm from (x, y); returns (top met4 box, bottom met3 tab).
 
-    The met3 plate reaches out left in a tab, the met4 plate right.
+    The met3 plate reaches out left in a tab and the met4 plate right, or
+    the other way round with flip.
     """
     rect(cell, CAPM, x, y, x + width, y + height)
     plate = rect(cell, MET3, x - CAPM_MET3, y - CAPM_MET3, x + width + CAPM_MET3, y + height + CAPM_MET3)
-    bottom = rect(cell, MET3, plate[0] - tab, plate[1], plate[0], plate[3])
     cuts(cell, VIA3, (x, y, x + width, y + height), 0.2, 0.2, CAPM_VIA3)
     rect(cell, MET4, x, y, x + width, y + height)
-    top = rect(cell, MET4, x + width, y, plate[2] + tab, y + height)
+    if flip:
+        bottom = rect(cell, MET3, plate[2], plate[1], plate[2] + tab, plate[3])
+        top = rect(cell, MET4, plate[0] - tab, y, x, y + height)
+    else:
+        bottom = rect(cell, MET3, plate[0] - tab, plate[1], plate[0], plate[3])
+        top = rect(cell, MET4, x + width, y, plate[2] + tab, y + height)
     return top, bottom
 
 
@@ -473,14 +479,32 @@ LONE_ROW = 3
 # ASSEMBLY
 
 SPINE_GAP = 0.5
-WIDE = {"sp", "sn", "drain_p", "drain_n", "if_p", "if_n", "tail", "src_p", "src_n", "vss", "vdd"}
-LEFT = ["iref", "pref", "rtl", "vb_rf", "if_p", "lop", "drain_p", "sp", "src_p", "gate_p", "vss"]
-RIGHT = ["tail", "nbias", "vdd", "rqd", "vb_lo", "if_n", "lon", "drain_n", "sn", "src_n", "gate_n", "vss@r"]
-DAC_SPINES = (["vss@dac", "vdd@dac", "nbias@dac", "if_p@dac", "if_n@dac"]
+# met3 spines about 1 um wide per mA; the rest take 0.6 um
+SPINE_WIDTH = {"tail": 2.6, "vdd": 1.0, "vdd@l": 1.0, "vss": 1.4, "vss@r": 1.4,
+               **{f"{net}_{side}": 1.4 for net in ("if", "drain", "src") for side in "pn"},
+               "sp": 1.4, "sn": 1.4, "if_p@top": 1.0, "if_n@top": 1.0}
+
+# Channels outwards from the column. The paired spines mirror exactly, and
+# each side's own bias nets run inside them, listed inwards. vdd and nbias
+# run on both sides because a spine that crosses only one IF wire moves its
+# capacitance to vss by a few percent.
+LEFT_INNER = ["vdd@l", "nbias@l", "rtl", "pref", "iref"]
+RIGHT_INNER = ["vdd", "nbias", "rqd", "tail"]
+LEFT = ["vb_lo@l", "vb_rf", "if_p", "lop", "drain_p", "sp", "src_p", "gate_p", "vss"]
+RIGHT = ["vb_lo", "vb_rf@r", "if_n", "lon", "drain_n", "sn", "src_n", "gate_n", "vss@r"]
+BOTH_SIDES = {"vss": ("vss", "vss@r"), "vdd": ("vdd@l", "vdd"), "nbias": ("nbias@l", "nbias"),
+              "vb_rf": ("vb_rf", "vb_rf@r"), "vb_lo": ("vb_lo@l", "vb_lo")}
+
+DAC_SPINES = (["vss@dac", "vdd@dac", "nbias@dac"]
               + [f"group{k}" for k in range(6)] + [f"bar{k}" for k in range(6)] + [f"trim{k}" for k in range(6)])
-DAC_NAMES = {"if_p": "if_p@dac", "if_n": "if_n@dac", "nbias": "nbias@dac"}
+DAC_NAMES = {"if_p": "if_p@top", "if_n": "if_n@top", "nbias": "nbias@dac", "vss": "vss@dac", "vdd": "vdd@dac"}
 BOTTOM_PINS = ["gate_p", "src_p", "iref", "tail", "src_n", "gate_n"]
-TOP_PINS = ["if_p@dac", "if_n@dac"] + [f"trim{k}" for k in range(6)]
+TOP_PINS = ["if_p@top", "if_n@top"] + [f"trim{k}" for k in range(6)]
+
+# track widths of the rows that carry the bias current
+TAIL_TRACKS = {"tail": 1.4, "vss": 1.4}
+PAIR_TRACKS = {"sp": 0.8, "sn": 0.8, "drain_p": 0.8, "drain_n": 0.8}
+QUAD_TRACKS = {"drain_p": 0.8, "drain_n": 0.8, "if_p": 0.8, "if_n": 0.8}
 
 
 def unit_row(slots, lone):
@@ -503,7 +527,10 @@ def switch_row():
             gates += [gate[here], gate[other]]
             strips += [f"group{bit}", other]
             here, other = other, here
-    return gates, strips
+    # IF tracks nearest the row
+    groups = [f"group{bit}" for bit in range(len(SWITCH["w"]))]
+    rank = ["if_p", "if_n"] + groups + list(dict.fromkeys(gates))
+    return gates, strips, rank
 
 
 def build():
@@ -516,20 +543,21 @@ def build():
         x0, y0, x1, y1 = probe.box
         return finger_row(cell, snap(x_centre - (x0 + x1) / 2), snap(y_bottom - y0), *args, **kwargs)
 
+    def span(names):
+        return sum(SPINE_WIDTH.get(name, 0.6) + SPINE_GAP for name in names)
+
     def place_spines(names, x, direction):
         for name in names:
-            width = 1.0 if name.split("@")[0] in WIDE else 0.6
+            width = SPINE_WIDTH.get(name, 0.6)
             x += direction * width / 2
             spine_x[name], spine_width[name], reach[name] = snap(x), width, []
             x += direction * (width / 2 + SPINE_GAP)
         return x
 
-    def via(name, y, level="met2"):
+    def via(name, y, level="met2", height=0.4):
         x, half = spine_x[name], spine_width[name] / 2
-        if level == "met2":
-            stack(cell, (x - half, y - 0.2, x + half, y + 0.2), "met2", "met3")
-        else:
-            stack(cell, (x - half, y - 0.3, x + half, y + 0.3), "met3", "met4")
+        box = (x - half, y - height / 2, x + half, y + height / 2)
+        stack(cell, box, *(("met2", "met3") if level == "met2" else ("met3", "met4")))
         reach[name].append(y)
 
     def to_spine(row_, side, net, name=None):
@@ -540,22 +568,19 @@ def build():
             rect(cell, MET2, x - half, box[1], box[0], box[3])
         elif x > box[2]:
             rect(cell, MET2, box[2], box[1], x + half, box[3])
-        via(name, (box[1] + box[3]) / 2)
+        via(name, (box[1] + box[3]) / 2, height=box[3] - box[1])
 
     def wire(name, x, y, width=0.6):
         xs = spine_x[name]
         rect(cell, MET4, min(x, xs), y - width / 2, max(x, xs), y + width / 2)
-        via(name, y, "met4")
+        via(name, y, "met4", max(width, 0.6))
 
-    def wire_rows(rows, names=None, bulk=("vss", "vss@r")):
+    def wire_rows(rows, names=None):
         names = names or {}
         for row_ in rows:
             for (side, net) in list(row_.tracks):
-                if net in ("vss", "vdd"):
-                    for name in (bulk if net == "vss" else ("vdd",) if not names else ("vdd@dac",)):
-                        to_spine(row_, side, net, name)
-                else:
-                    to_spine(row_, side, net, names.get(net, net))
+                for name in (names[net],) if net in names else BOTH_SIDES.get(net, (net,)):
+                    to_spine(row_, side, net, name)
 
     def head(box, name, dy=0.0):
         """Takes a resistor head up to met4, dy off its centre, and wires it to a spine."""
@@ -575,15 +600,15 @@ def build():
         head(near_end, near)
         head(far_end, far, -1.6)
 
-    def capacitor(x, y, size, top, bottom, side):
+    def capacitor(x, y, size, top, bottom, side, width=0.8):
         """A MIM wired to the spines on one side (-1 left, +1 right)."""
-        mim(cell, x, y, size, size)
+        mim(cell, x, y, size, size, flip=side < 0)
         if top in spine_x:
             wire(top, x if side < 0 else x + size, y + size / 2, 1.0)
         corner = x - CAPM_MET3 if side < 0 else x + size + CAPM_MET3 - 1.0
         rect(cell, MET3, corner, y - 2.2, corner + 1.0, y)
         stack(cell, (corner, y - 2.2, corner + 1.0, y - 1.4), "met3", "met4")
-        wire(bottom, corner + 0.5, y - 1.8, 0.8)
+        wire(bottom, corner + 0.5, y - 1.8, width)
 
     # TAIL AND REFERENCE
     # Two rows of shared-source pairs; the reference pair sits mid-row.
@@ -594,7 +619,8 @@ def build():
     tails = []
     y = 3.0
     for _ in range(2):
-        tails.append(row(0, y, "nfet_01v8", TAIL["w"] / TAIL["fingers"], TAIL["l"], ["iref"] * half, strips, "vss"))
+        tails.append(row(0, y, "nfet_01v8", TAIL["w"] / TAIL["fingers"], TAIL["l"], ["iref"] * half, strips, "vss",
+                         widths=TAIL_TRACKS))
         y = tails[-1].box[3] + 0.8
     column = max(abs(v) for t in tails for v in (t.box[0], t.box[2])) + 1.0
 
@@ -625,45 +651,65 @@ def build():
     pair_bottom = y
     for outer, inner in (("p", "n"), ("n", "p")):
         groups = [single[outer], double[inner], single[outer]]
-        pairs.append(row(0, y, "nfet_01v8", pair_w, PAIR["l"], [g for g, _ in groups], [s for _, s in groups], "vss"))
+        pairs.append(row(0, y, "nfet_01v8", pair_w, PAIR["l"], [g for g, _ in groups], [s for _, s in groups], "vss",
+                         widths=PAIR_TRACKS))
         y = pairs[-1].box[3] + 0.8
 
     # SWITCHING QUAD
-    # A period holds one finger each of m1, m2, m4 and m3; the second half
-    # runs backwards, so each device and each LO phase is centred mid-row.
-    forward_strips = ["if_p", "drain_p", "if_n", "drain_n"] * (QUAD["fingers"] // 2) + ["if_p"]
-    forward_gates = ["lop", "lon"] * QUAD["fingers"]
-    quad = row(0, y + 0.7, "nfet_01v8_lvt", QUAD["w"] / QUAD["fingers"], QUAD["l"],
-               forward_gates + forward_gates[::-1], forward_strips + forward_strips[-2::-1], "vss")
-    y = quad.box[3] + 2.0
-
-    # LOADS
-    # Bars bottom up: dummy, if_p, if_n, if_p, if_n, dummy.
-    loads, dummies = high_po_bars(cell, -LOAD_BAR["l"] / 2, y + 1.0, LOAD_BAR["w"], LOAD_BAR["l"],
-                                  count=2 * LOAD_BAR["count"], dummies=1)
-    vdd_join = join_bars(cell, dummies[:1] + loads + dummies[1:], 0)
-    loads_top = dummies[-1][0][3]
-    rail_y = loads_top + 4.0
-    rect(cell, MET1, vdd_join[0], vdd_join[1], vdd_join[0] + 1.0, rail_y)
+    # A period holds one finger each of m1, m2, m4 and m3, and the second half
+    # of a row runs backwards, so each device and each LO phase is centred.
+    # The upper row swaps the drains and IF nodes (m4, m3, m1, m2) and turns
+    # its tracks over, so every net of a pair sees the same neighbours.
+    quads = []
+    y += 0.7
+    for swap, rank in ((False, ["if_p", "drain_p", "if_n", "drain_n", "lop", "lon"]),
+                       (True, ["if_n", "drain_n", "if_p", "drain_p", "lon", "lop"])):
+        period = ["if_n", "drain_n", "if_p", "drain_p"] if swap else ["if_p", "drain_p", "if_n", "drain_n"]
+        forward_strips = period * (QUAD["fingers"] // 4) + period[:1]
+        forward_gates = ["lop", "lon"] * (QUAD["fingers"] // 2)
+        quads.append(row(0, y, "nfet_01v8_lvt", QUAD["w"] / QUAD["fingers"], QUAD["l"],
+                         forward_gates + forward_gates[::-1], forward_strips + forward_strips[-2::-1], "vss",
+                         widths=QUAD_TRACKS, rank=rank))
+        y = quads[-1].box[3] + 0.8
+    y += 1.2
 
     # CHANNELS
-    left_edge = place_spines(LEFT, -column, -1)
-    right_edge = place_spines(RIGHT, column, 1)
-    rail = stack(cell, (left_edge + 1.0, rail_y - 1.0, right_edge - 1.0, rail_y + 1.0), "met1", "met2")
-    via("vdd", rail_y)
+    inside = column + max(span(LEFT_INNER), span(RIGHT_INNER))
+    place_spines(LEFT_INNER, -inside + SPINE_GAP, 1)
+    place_spines(RIGHT_INNER, inside - SPINE_GAP, -1)
+    left_edge = place_spines(LEFT, -inside, -1)
+    right_edge = place_spines(RIGHT, inside, 1)
 
-    # COLUMN WIRING
-    wire_rows(tails + bias_rows + pairs + [quad])
+    # LOADS
+    # Bars bottom up: dummy, if_p, if_n, if_p, if_n, dummy. An IF node takes
+    # the outer half of its bars' heads, if_p the left and if_n the right,
+    # and vdd the inner half of the heads left on each side.
+    loads, dummies = high_po_bars(cell, -LOAD_BAR["l"] / 2, y + 1.0, LOAD_BAR["w"], LOAD_BAR["l"],
+                                  count=2 * LOAD_BAR["count"], dummies=1)
+    loads_top = dummies[-1][0][3]
+    rail_y = loads_top + 4.0
+    rail = stack(cell, (left_edge + 1.0, rail_y - 1.0, right_edge - 1.0, rail_y + 1.0), "met1", "met2")
+    for name in BOTH_SIDES["vdd"]:
+        via(name, rail_y, height=2.0)
     for index, name in ((0, "if_p"), (1, "if_n")):
         bars = loads[index::2]
-        x = bars[0][1][0] + 0.4 if index == 0 else bars[0][1][2] - 0.4
+        x = bars[0][index][0] if index == 0 else bars[0][index][2] - 1.0
         for ends in bars:
-            stack_at(cell, x, (ends[1][1] + ends[1][3]) / 2, "met1", "met2", 0.4)
-        low = (bars[0][1][1] + bars[0][1][3]) / 2
-        top = loads_top + 1.0 + 0.9 * index
-        rect(cell, MET2, x - 0.2, low - 0.2, x + 0.2, top + 0.3)
-        stack_at(cell, x, top, "met2", "met4", 0.6)
-        wire(name, x, top)
+            stack(cell, (x, ends[index][1], x + 1.0, ends[index][3]), "met1", "met2")
+        rect(cell, MET2, x, bars[0][index][1], x + 1.0, loads_top + 1.7)
+        stack(cell, (x, loads_top + 0.3, x + 1.0, loads_top + 1.7), "met2", "met4")
+        wire(name, x + 0.5, loads_top + 1.0, 1.4)
+        spine_x[name + "@top"], spine_width[name + "@top"], reach[name + "@top"] = x + 0.5, 1.0, [loads_top + 1.0]
+
+        side = 1 - index
+        heads = [ends[side] for ends in bars + dummies]
+        x = heads[0][2] - 1.0 if side == 0 else heads[0][0]
+        for box in heads:
+            stack(cell, (x, box[1], x + 1.0, box[3]), "met1", "met2")
+        rect(cell, MET2, x, dummies[0][side][1], x + 1.0, rail_y)
+
+    # COLUMN WIRING
+    wire_rows(tails + bias_rows + pairs + quads)
 
     # SIDE BLOCKS
     lo_pins = {}
@@ -693,52 +739,61 @@ def build():
         stack(cell, outer, "met1" if sign > 0 else "li", "met3")
         stack(cell, (inner[0], inner[1], inner[2], inner[1] + 2.0), "met3", "met4")
         stack(cell, (outer[0], outer[3] - 2.0, outer[2], outer[3]), "met3", "met4")
-        wire("s" + suffix, (inner[0] + inner[2]) / 2, inner[1] + 1.0, 1.0)
-        wire("src_" + suffix, (outer[0] + outer[2]) / 2, outer[3] - 1.0, 1.0)
+        wire("s" + suffix, (inner[0] + inner[2]) / 2, inner[1] + 1.0, 1.4)
+        wire("src_" + suffix, (outer[0] + outer[2]) / 2, outer[3] - 1.0, 1.4)
 
         # RF gate bias and C_ex, whose bottom plate wire meets the source's
         bias_y = r_y + R_DEG["w"] + 2.6
-        bar(at(RES_HEAD + 0.5, R_RF_BIAS["l"]), bias_y, R_RF_BIAS, "gate_" + suffix, "vb_rf", sign)
-        capacitor(at(RES_HEAD * 3 + R_RF_BIAS["l"] + 1.5, C_EX), r_y + 2.8, C_EX, "gate_" + suffix, "s" + suffix, -sign)
+        vb_rf, vb_lo = BOTH_SIDES["vb_rf"][sign > 0], BOTH_SIDES["vb_lo"][sign > 0]
+        bar(at(RES_HEAD + 0.5, R_RF_BIAS["l"]), bias_y, R_RF_BIAS, "gate_" + suffix, vb_rf, sign)
+        capacitor(at(RES_HEAD * 3 + R_RF_BIAS["l"] + 1.5, C_EX), r_y + 2.8, C_EX, "gate_" + suffix, "s" + suffix, -sign,
+                  1.4)
 
         # LO bias and coupling
         lo_y = r_y + C_EX + 6.0
-        bar(at(RES_HEAD + 0.5, R_LO_BIAS["l"]), lo_y, R_LO_BIAS, "lo" + suffix, "vb_lo", sign)
+        bar(at(RES_HEAD + 0.5, R_LO_BIAS["l"]), lo_y, R_LO_BIAS, "lo" + suffix, vb_lo, sign)
         cap_x = at(1.5, C_LO)
         capacitor(cap_x, lo_y + 5.0, C_LO, "lo_" + suffix, "lo" + suffix, -sign)
         lo_pins[suffix] = (cap_x + (0 if sign < 0 else C_LO), lo_y + 5.0 + C_LO / 2)
     lo_top = lo_y + 5.0 + C_LO
 
     # TRIM DAC
-    # Its own channel runs left of its rows; the inverters sit nearest the rail.
+    # The rows sit right of if_n's rise to the top edge and their channel left
+    # of if_p's, so every DAC track crosses both IF spines. The switches sit
+    # hard against the IF spines to keep the two IF tracks short.
     dac_y = max(lo_top, rail_y) + 4.0
-    dac_left = -8.0
-    place_spines(DAC_SPINES, dac_left, -1)
-    dac_centre = dac_left + 34.0
-    dac_rows = []
-    y = dac_y
+    dac_specs = []
     for kind, w, bulk in (("pfet_01v8", INVERTER["wp"], "vdd"), ("nfet_01v8", INVERTER["wn"], "vss")):
         gates = [[f"trim{k}", f"trim{k + 1}"] for k in range(0, 6, 2)]
         strips = [[f"bar{k}", bulk, f"bar{k + 1}"] for k in range(0, 6, 2)]
-        dac_rows.append(row(dac_centre, y, kind, w, INVERTER["l"], gates, strips, bulk))
-        y = dac_rows[-1].box[3] + 1.5
-    gates, strips = switch_row()
-    dac_rows.append(row(dac_centre, y, "nfet_01v8", 1, SWITCH["l"], gates, strips, "vss"))
-    y = dac_rows[-1].box[3] + 0.8
+        dac_specs.append((1.5, False, (kind, w, INVERTER["l"], gates, strips, bulk), {}))
+    gates, strips, rank = switch_row()
+    dac_specs.append((0.8, True, ("nfet_01v8", 1, SWITCH["l"], gates, strips, "vss"), {"rank": rank}))
     width = 2 * len(DAC_SLOTS[0])
     for index in range(len(DAC_SLOTS) + 2):
         if index in (0, len(DAC_SLOTS) + 1):
             gates, strips = ["vss"] * width, ["vss"] * (width + 1)
         else:
             gates, strips = unit_row(DAC_SLOTS[index - 1], index - 1 == LONE_ROW)
-        dac_rows.append(row(dac_centre, y, "nfet_01v8", UNIT["w"], UNIT["l"], gates, strips, "vss"))
-        y = dac_rows[-1].box[3] + 0.8
-    wire_rows(dac_rows, DAC_NAMES, bulk=("vss@dac",))
-    via("vdd@dac", rail_y)
+        dac_specs.append((0.8, False, ("nfet_01v8", UNIT["w"], UNIT["l"], gates, strips, "vss"), {}))
+    halves = []
+    for _, _, args, kwargs in dac_specs:
+        x0, _, x1, _ = finger_row(gdstk.Cell("probe"), 0, 0, *args, **kwargs).box
+        halves.append((x1 - x0) / 2)
+    dac_left = spine_x["if_n@top"] + 3.0
+    dac_centre = dac_left + max(halves)
+    place_spines(DAC_SPINES, spine_x["if_p@top"] - 3.0, -1)
+    dac_rows = []
+    y = dac_y
+    for (gap, left, args, kwargs), half_width in zip(dac_specs, halves):
+        dac_rows.append(row(dac_left + half_width if left else dac_centre, y, *args, **kwargs))
+        y = dac_rows[-1].box[3] + gap
+    wire_rows(dac_rows, DAC_NAMES)
     join_y = (rail_y + dac_y) / 2
-    for main, branch, offset in (("if_p", "if_p@dac", 0.0), ("if_n", "if_n@dac", 1.2), ("nbias", "nbias@dac", 2.4)):
-        via(main, join_y + offset, "met4")
-        wire(branch, spine_x[main], join_y + offset)
+    for name in ("nbias", "vdd"):
+        via(name + "@l", join_y, "met4")
+        wire(name + "@dac", spine_x[name + "@l"], join_y)
+        join_y += 1.2
 
     # RING, PINS AND SPINES
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -759,9 +814,9 @@ def build():
             box = (box[0], inner[0], box[2], inner[1])
         cuts(cell, LICON, box, LICON_SIZE, LICON_SPACE, LICON_TAP_END)
         stack(cell, box, "li", "met2")
-    via("vss", ring[1] + width / 2)
-    via("vss@r", ring[1] + width / 2)
-    via("vss@dac", ring[3] - width / 2)
+    via("vss", ring[1] + width / 2, height=width)
+    via("vss@r", ring[1] + width / 2, height=width)
+    via("vss@dac", ring[3] - width / 2, height=width)
     for name in BOTTOM_PINS:
         reach[name].append(ring[1] - 1.5)
         label(cell, name, "met3", spine_x[name], ring[1] - 1.3)
