@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. Each finding below is one they showed with a
-failing case. The table keeps the case, its severity, what was changed and
-where it is covered now. A later reading of the plan added two cases on the
-model and the calibration, listed after the first nine.
+requirements and the plan, and again after the first cut. Each finding
+below was shown with a failing case. The tables keep the case, its
+severity, what was changed and where it is covered now. The numbers 1 to 14
+are those of the plan's review. Two cases from a later reading of the plan
+are lettered A and B, and the review of the first cut is lettered C to G.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +46,21 @@ model and the calibration, listed after the first nine.
      - A configuration of kind models has no DRC, LVS or extraction, so a
        drawn core would go unchecked.
      - high
-     - A locked ``mixer_core.limits.toml`` of kind analog holds one row on
-       the core. ``signoff/mixer_core.toml`` comes with the layout.
-     - Not built yet. Listed in ``signoff/pending`` with the layout fault.
+     - ``signoff/mixer_core.toml`` (kind analog) runs DRC in Magic and
+       KLayout, LVS in netgen, extraction and the locked row
+       ``core_conversion_gain`` on the extracted core. ``signoff/mixer.toml``
+       gives the core its layout, so every row there simulates the
+       extracted core.
+     - ``signoff run signoff/mixer_core.toml`` in CI, and the planted layout
+       fault ``load_bar_via`` (one load bar of each side left floating),
+       caught by LVS.
    * - 4
      - The gain equation fixes the transconductor's fT. A bare pair (10 to
        20 GHz) gives far too much gain and too little IIP3.
      - high
-     - A MIM from gate to source sets the effective fT near 1.2 GHz. The
-       sizing notes sit beside the devices in ``spice/transconductor.spice``.
+     - A MIM from gate to source sets the effective fT near 1.9 GHz at tt.
+       The sizing notes sit beside the devices in
+       ``spice/transconductor.spice``.
      - ``conversion`` bench at every corner (gain and P1dB), ``s11``.
    * - 5
      - A cubic fitted near compression cannot give an IIP3 11 dB above
@@ -58,14 +68,17 @@ model and the calibration, listed after the first nine.
      - medium
      - The model's third-order term is to come from a two-tone at least
        15 dB below P1dB, with the IM3 slope checked.
-     - Not built yet. Listed in ``signoff/pending`` under the model bench.
+     - ``make two_tone`` on the extracted core prints the IM3 slope between
+       two levels at least 15 dB below P1dB. The model bench is not built yet
+       (listed in ``signoff/pending``).
    * - 6
      - The offset budget counted 200 draws, not 1,200, and the comparator
        at its own limit failed the residual.
      - medium
      - DAC step near 1.2 mV, comparator sigma target 1.2 mV.
-     - ``comparator`` bench (30 draws, sigma). The residual over 1,200 draws
-       waits for the calibration bench (listed).
+     - ``comparator`` bench (30 draws a corner, sigma) and the ``trim``
+       rows (30 draws a corner). The residual over 1,200 draws waits for
+       the calibration bench (listed).
    * - 7
      - A model gain fitted to the full chain and compared with the same run
        agrees by construction.
@@ -88,7 +101,20 @@ model and the calibration, listed after the first nine.
      - low
      - CI wall time is measured and recorded in the README with its run.
      - README, section on CI.
-   * - 10
+
+Later reading of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
      - The IIP3 row sees only the transconductor. A third-order product of
        the quad and loads at ss_cold would lower the mixer's IIP3 while the
        model still passes.
@@ -97,13 +123,123 @@ model and the calibration, listed after the first nine.
        two-tone through the transconductor, running quad and loaded
        outputs, and the 900 and 905 MHz two-tone on the extracted core is
        recorded beside it.
-     - Not built yet. The rule stands in the model bench's row in
-       ``signoff/pending``.
-   * - 11
+     - ``make two_tone`` runs the whole mixer with the extracted core at
+       each corner, and its table is in the datasheet. The model half is
+       not built yet (listed under the model bench).
+   * - B
      - The calibration model gives the DAC equal steps, so mismatch between
        its binary groups (worst at the mid-scale step) is never judged.
      - medium
-     - The calibration bench must use the six group weights measured on
-       each mismatched instance, and the unit current sigma is bounded.
-     - Not built yet. The rule stands in the calibration bench's row in
-       ``signoff/pending``.
+     - The ``trim`` deck measures the six group weights of each draw, and
+       the calibration bench must use the weights measured on each
+       mismatched instance.
+     - ``trim`` rows ``trim_step``, ``trim_carry`` and ``trim_headroom`` on
+       30 draws a corner. The model half is not built yet (listed under the
+       calibration bench).
+
+Second round, after the first cut
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Benches that name devices or blocks inside the core have nothing to
+       read once the extracted core, one flat netlist with renumbered
+       devices, replaces its blocks.
+     - high
+     - Every bench instantiates the core through its pins and names no
+       device of it. The noise estimate counts every device of the core.
+       Its RF stage is read at the ``drain_p`` and ``drain_n`` nets, which
+       keep their schematic names in the extracted netlist, because with
+       the quad at balance the port's signal cancels at the IF pins.
+     - Every row of ``signoff/mixer.toml`` runs on the extracted core. The
+       model bench is not built yet (listed).
+   * - 11
+     - A resistor drawn as series bars extracts high while LVS still
+       matches.
+     - high
+     - The schematic holds exactly the drawn bars, one instance each, under
+       the width-specific names that Magic writes
+       (``res_high_po_0p69``, ``res_high_po_1p41``). Each load is two
+       parallel bars, drawn ABAB between dummies.
+     - LVS in ``signoff/mixer_core.toml``, and the ``trim_step`` row on the
+       extracted core at every corner.
+   * - 12
+     - The degeneration resistor's contacts are in no simulation and would
+       add about 17 ohm to its 8 ohm.
+     - medium
+     - R_deg is a kit li1 resistor (``res_generic_l1``, W 6, L 3.9) with
+       about 80 mcons at each end, so its contacts add about 0.1 ohm.
+     - The transconductor's netlist and ``layout/mixer_core.py`` side by
+       side, and ``core_conversion_gain`` on the extracted core.
+   * - 13
+     - The comparator's sigma row was measured at a fixed common mode that
+       the core does not have at ss_cold.
+     - medium
+     - The comparator bench feeds the comparator from the whole mixer at DC
+       balance with the IF load across, so its common mode is the core's
+       at every corner and supply.
+     - ``comparator_offset`` (30 draws, sigma) at every corner.
+   * - 14
+     - The trim deck cannot hold the LO at a polarity, and its check against
+       the start-up run compared two draws.
+     - medium
+     - The ``trim`` deck measures the balance offset and the group weights
+       at DC. The ``startup`` deck solves its balance point in a copy of
+       itself on the same draw and prints ``offset_balance_mv`` beside
+       ``offset_before_mv``.
+     - ``trim`` rows, and the six pairs of the ``startup`` runs in the
+       datasheet.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C
+     - The gain had 1 dB to spare (8.99 dB at ff_hot) and extraction takes
+       gain.
+     - high
+     - Part of the P1dB margin was traded for gain through the effective
+       fT (see the note on the gain trade).
+     - ``conversion_gain`` and ``core_conversion_gain`` on the extracted
+       core at every corner.
+   * - D
+     - The comparator's sigma was judged at tt only.
+     - medium
+     - The locked row holds at every corner.
+     - ``comparator_offset`` at tt, ss_cold and ff_hot.
+   * - E
+     - The crossings of the ranges were never run.
+     - medium
+     - Each block's shortest bench was run at four crossings on the
+       schematic and again on the extracted core. The two crossings with
+       the least gain are kept as project rows.
+     - ``doc/crossings.rst`` (``make crossings``), rows
+       ``conversion_gain_slow_hot``, ``input_p1db_slow_hot`` and
+       ``conversion_gain_fast_low_supply``.
+   * - F
+     - The layout had no sign-off.
+     - high
+     - As finding 3.
+     - ``signoff/mixer_core.toml`` and the ``load_bar_via`` fault.
+   * - G
+     - ``make run`` ran without mismatch, so it trimmed an offset of
+       0.66 mV.
+     - low
+     - ``make run`` runs the start-up bench on two seeded mismatch draws.
+     - ``make run``.

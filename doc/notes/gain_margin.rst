@@ -109,11 +109,12 @@ Commands:
 - First cut: the same commands on ``build/base/mixer_base.toml``, and
   ``noise`` with them.
 - Noise figure now: ``signoff sim build/scratch/scratch.toml noise_l1
-  --corner tt,ss_cold,ff_hot --samples 0``, a copy of the ``noise`` deck in
-  which the degeneration contributors are named ``r.xdut.xcore.xgm.rdp`` and
-  ``rdn``. The ``noise`` deck itself still names the poly resistor's inner
-  element and stops with "no such vector degeneration" until it is changed
-  the same way.
+  --corner tt,ss_cold,ff_hot --samples 0``, a copy of the first cut's
+  ``noise`` deck in which the degeneration contributors are named
+  ``r.xdut.xcore.xgm.rdp`` and ``rdn``. That deck summed the contributors of
+  the transconductor and loads by device name. The ``noise`` deck has since
+  been changed to count every device of the core, which the extracted core
+  needs, so its estimate is higher than these figures.
 
 The start-up run still calibrates (``signoff sim signoff/mixer.toml startup
 --corner tt --samples 0``, and ``ss_cold``, ``ff_hot``). These runs carry no
