@@ -41,10 +41,10 @@ tables: venv
 	$(PYTHON) -m kettlemixer.gmid --out sizing
 
 # MAIN JOB
-# The whole mixer with the SAR logic at the typical corner, on two seeded mismatch
-# draws of the extracted core, so the search has a real offset to trim.
+# The whole mixer with the SAR logic at the typical corner, on the two fixed-seed mismatch
+# draws of the extracted core that CI runs, so the search has a real offset to trim.
 run: all
-	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2 --seed 7
+	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2
 
 # TESTS
 check: all

@@ -36,19 +36,20 @@ ranges do not move together.
      - -20 C
      - high
 
-The crossings are defined in a scratch configuration outside ``signoff/``,
-``build/crossings/mixer_crossings.toml``, which is not committed. It
-includes the locked limits, copies the library and benches of
-``signoff/mixer.toml`` and adds the four corners above. Each figure comes
-from the transistor schematic, and each bench was run once at each crossing
-with this command (the comparator also with ``--samples 2``):
+The crossings are the four corners of ``benches/crossings.toml``, which
+``make crossings`` appends to ``signoff/mixer.toml`` in
+``build/crossings.toml`` and runs each bench at. The first results below
+come from the transistor schematic, before the core was drawn, through a
+scratch configuration with the same corners. Each bench was run once at
+each crossing with this command (the comparator also with
+``--samples 2``):
 
 .. code-block:: sh
 
    signoff sim build/crossings/mixer_crossings.toml BENCH --corner NAME --samples 0
 
-Results
--------
+Results on the schematic
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +167,57 @@ The bias figures come from an operating point with the LO at balance and a
 200 ns transient with the LO running, in a scratch deck run at each
 crossing. The P1dB at every crossing lies between two conversion levels
 3 dB apart.
+
+Results on the extracted core
+-----------------------------
+
+The crossings were run again once the core was drawn, with the extracted
+core in every bench, by ``make crossings`` at commit 109ef18 on
+2026-12-25 (the four corners side by side, ``signoff sim
+build/crossings.toml conversion s11 power comparator trim --corner NAME
+--samples 0``). The comparator and the trim deck ran without mismatch here,
+so they show that the blocks work, and their sigma rows stand at the three
+sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, P1dB
+     - S11
+     - Power
+     - Comparator offset
+     - DAC step, headroom
+   * - ``ss_cold_rlow``
+     - 13.08 dB, -14.9 dBm
+     - -21.4 dB
+     - 4.25 mW
+     - -0.005 mV
+     - 1.03 mV, 32.3 mV
+   * - ``ff_hot_lowv``
+     - 11.79 dB, -13.8 dBm
+     - -26.2 dB
+     - 4.40 mW
+     - -0.005 mV
+     - 1.16 mV, 36.5 mV
+   * - ``ss_hot_lowv``
+     - 10.70 dB, -15.4 dBm
+     - -12.3 dB
+     - 4.45 mW
+     - -0.005 mV
+     - 1.24 mV, 39.1 mV
+   * - ``ff_cold_rhigh``
+     - 13.38 dB, -14.4 dBm
+     - -13.7 dB
+     - 5.49 mW
+     - -0.005 mV
+     - 1.43 mV, 45.0 mV
+
+Every block worked and every specification row held at every crossing.
+The extracted core costs 0.1 to 1 dB of gain against the schematic, and
+``ss_hot_lowv`` is still the lowest (10.70 dB). Its S11 of -12.3 dB is
+the closest to the limit of any corner. Because the three sign-off corners
+do not reach these two crossings, ``signoff/mixer.toml`` holds them as
+project rows: ``conversion_gain_slow_hot``, ``input_p1db_slow_hot`` and
+``s11_slow_hot`` at ss_cold with ``at = {temp = 85}``, and ``conversion_gain_fast_low_supply``
+at ff_hot with ``at = {vdd = 1.62}``.

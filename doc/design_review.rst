@@ -230,8 +230,8 @@ Review of the first cut
        schematic and again on the extracted core. The two crossings with
        the least gain are kept as project rows.
      - ``doc/crossings.rst`` (``make crossings``), rows
-       ``conversion_gain_slow_hot``, ``input_p1db_slow_hot`` and
-       ``conversion_gain_fast_low_supply``.
+       ``conversion_gain_slow_hot``, ``input_p1db_slow_hot``,
+       ``s11_slow_hot`` and ``conversion_gain_fast_low_supply``.
    * - F
      - The layout had no sign-off.
      - high

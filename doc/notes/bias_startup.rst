@@ -23,7 +23,7 @@ Fix
 ---
 
 - DC block 6 pF, made part of the match (series coil 25.7 nH in place of
-  22 nH).
+  22 nH, and 35 nH since the gain was traded back from P1dB).
 - Gate resistors 5 kohm, which still stand 16 times above the gate's own
   source impedance.
 - Replica current into ``vb_rf`` doubled to 80 uA, and the large

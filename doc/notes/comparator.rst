@@ -80,3 +80,7 @@ ff_hot                                 1.473 V           0.88 mV
 =====================================  ================  ===============
 
 The comparator holds its 2 mV limit at the real common mode, so it was not resized.
+
+With the extracted core in the deck the kit draws other mismatch values for the comparator,
+because its devices come later in the netlist. The sign-off run of 2026-12-25 (``make signoff`` at
+commit 109ef18) gave a sigma of 1.01 mV at tt, 0.96 mV at ss_cold and 1.09 mV at ff_hot.

@@ -1,6 +1,6 @@
 # kettlemixer
 
-kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130 for the receive path of a wearable patch radio. The RF at 900 MHz is mixed with an 855 MHz LO to a 45 MHz IF. The RF pair is linearised by a series resistor and coil in each source (RL degeneration), and a MIM capacitor from gate to source sets its effective fT near 1.2 GHz, so the gain and linearity are set by the match rather than by the bare device. At start-up the RF port is muted while the LO runs, and a SystemVerilog SAR clocked at 20 MHz trims the differential IF offset with a 6-bit current DAC at the loads.
+kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130 for the receive path of a wearable patch radio. The RF at 900 MHz is mixed with an 855 MHz LO to a 45 MHz IF. The RF pair is linearised by a series resistor and coil in each source (RL degeneration), and a MIM capacitor from gate to source sets its effective fT near 1.9 GHz, so the gain and linearity are set by the match rather than by the bare device. At start-up the RF port is muted while the LO runs, and a SystemVerilog SAR clocked at 20 MHz trims the differential IF offset with a 6-bit current DAC at the loads.
 
 ```
  RF port, 100 ohm diff     LO, 0.6 V pk diff, 50 ohm a side       IF to 2 kohm || 1 pF diff
@@ -17,20 +17,27 @@ kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from the transistor schematic (SPICE netlists in `spice/`, with estimated wire loads), simulated by the `signoff run signoff/mixer.toml` inside `.ci/run` on a clean clone of main on 2026-12-25. No layout has been drawn yet, so no figure comes from an extracted layout, and the model rows are not built. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layout/mixer_core.py`, is DRC-clean in Magic and KLayout and matches its schematic in netgen. Every transistor figure below is simulated with the extracted core (capacitance only) and the off-core blocks (match, coils, mute, comparator) as schematic, by the `signoff run` of both configurations in `make signoff` at commit 109ef18 on 2026-12-25. The model rows are not built. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | figure | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 8.99 dB | ff_hot | schematic | met |
-| input P1dB | at least -21 dBm | -11.2 dBm | ss_cold | schematic | met |
-| S11 at 900 MHz | at most -10 dB | -14.9 dB | ss_cold | schematic | met |
-| power | at most 8 mW | 4.91 mW | tt | schematic | met |
-| comparator offset sigma, 30 draws | at most 2 mV | 0.96 mV | tt | schematic | met |
-| gain after start-up calibration, 2 draws | at least 8 dB | 8.91 dB | ff_hot | schematic with the RTL | met |
-| offset after start-up calibration, 2 draws | within 8 mV | 0.97 mV | ss_cold | schematic with the RTL | met (project row) |
-| search length, 2 draws | at most 16 cycles | 10 | all | schematic with the RTL | met (project row) |
-| mute depth of the IF tone, 2 draws | at least 30 dB | 38.5 dB | ss_cold | schematic with the RTL | met (project row) |
-| SSB noise figure (an estimate from .noise, stretch) | at most 12 dB | 9.9 dB | ss_cold | schematic | met |
+| conversion gain | at least 8 dB | 11.97 dB | ff_hot | extracted core | met |
+| conversion gain, core's own configuration | at least 8 dB | 11.97 dB | ff_hot | extracted core | met |
+| input P1dB | at least -21 dBm | -14.7 dBm | ss_cold | extracted core | met |
+| S11 at 900 MHz | at most -10 dB | -12.9 dB | ss_cold | extracted core | met |
+| power | at most 8 mW | 4.91 mW | tt | extracted core | met |
+| comparator offset sigma, 30 draws | at most 2 mV | 1.09 mV | ff_hot | extracted core in the bench | met |
+| gain after start-up calibration, 2 draws | at least 8 dB | 11.95 dB | ff_hot | extracted core with the RTL | met |
+| offset after start-up calibration, 2 draws | within 8 mV | 1.82 mV | tt | extracted core with the RTL | met (project row) |
+| search length, 2 draws | at most 16 cycles | 10 | all | extracted core with the RTL | met (project row) |
+| mute depth of the IF tone, 2 draws | at least 30 dB | 44.1 dB | ss_cold | extracted core with the RTL | met (project row) |
+| DAC step, 30 draws | at most 1.5 mV | 1.44 mV | tt | extracted core | met (project row) |
+| DAC major-carry error, 30 draws | at most 0.5 step | 0.31 step | ss_cold | extracted core | met (project row) |
+| DAC range over the balance offset, 30 draws | at least 5 mV | 24.8 mV | ss_cold | extracted core | met (project row) |
+| conversion gain, P1dB and S11, ss at 85 C and 1.62 V | at least 8 dB, -21 dBm, at most -10 dB | 10.70 dB, -15.4 dBm, -12.3 dB | crossing | extracted core | met (project rows) |
+| conversion gain, ff at 85 C and 1.62 V | at least 8 dB | 11.79 dB | crossing | extracted core | met (project row) |
+| SSB noise figure (an upper-bound estimate from .noise, stretch) | at most 12 dB | 13.5 dB | ss_cold | extracted core | missed (stretch, gates nothing) |
+| IIP3 of a 900 and 905 MHz two-tone (`make two_tone`, outside CI) | | -4.95 dBm | ss_cold | extracted core | recorded |
 | IIP3 (model) | at least -10 dBm | | | model | not built |
 | IIP3 at tt (model, stretch) | at least -6 dBm | | | model | not built |
 | model gain error | within 1 dB | | | model | not built |
@@ -38,31 +45,36 @@ Every figure below comes from the transistor schematic (SPICE netlists in `spice
 | search over 200 draws | at most 16 cycles | | | model with the RTL | not built |
 | logic bench, reset test, slack, routing | | | | RTL and flow | not built |
 
-Every unmet or unbuilt item stands in `signoff/pending` with its reason, and CI prints that list. The datasheet is in `doc/datasheet.rst`.
+`signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS, and `signoff run signoff/mixer.toml` in SIGNOFF OPEN, with every open row in `signoff/pending` with its reason, which CI prints. The datasheet is in `doc/datasheet.rst`, the crossings of the ranges in `doc/crossings.rst` and the design review table in `doc/design_review.rst`.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Icarus Verilog 13, GNU make and Python 3. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (which `signoff` runs on the drawn core), GNU make and Python 3 with the packages of `requirements.txt` (gdstk draws the layout). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine:
 
-- `make run` builds the RTL for d_cosim and runs the whole mixer with the SAR logic at tt (the `startup` bench), printing its figures.
+- `make run` builds the RTL for d_cosim and the core's layout, and runs the whole mixer with the SAR logic and the extracted core at tt on two mismatch draws (the `startup` bench), printing the offsets before and after the trim.
 - `make check` runs the tests (pytest).
+- `make layout` draws the core into `build/layout/mixer_core.gds`.
+- `make two_tone` runs the 900 and 905 MHz two-tone on the extracted core at each corner (about 20 minutes a corner), and `make crossings` runs each block's shortest bench at four crossings of the ranges. Neither is part of CI.
 
-The test command that CI calls is `make ci`. It builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails on `SIGNOFF FAIL`. `.ci/run` installs the Python packages of `requirements.txt` into `.venv` in the clone and then calls it.
+The test command that CI calls is `make ci`. It builds everything from source (the RTL, the DAC netlist and the core's layout), runs the tests, runs `signoff run` on every configuration in `signoff/` side by side and prints `signoff/pending`. It fails on `SIGNOFF FAIL`. `.ci/run` installs the Python packages of `requirements.txt` into `.venv` in the clone and then calls it.
 
 ## CI time
 
-`.ci/run` on a clean clone of main with an empty HOME took 3 min 43 s of wall time (19.6 CPU minutes) on this machine's 8 cores, in the run that made the table above; `make ci` inside it took 211 s. CPU time of one run of each bench at tt, measured with `signoff sim ... --corner tt -j 1` on the same day, against the plan's column:
+The CI time of this version is recorded below from its run of `.ci/run` on a clean clone. CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
 
 | bench | CPU per run | plan |
 |---|---|---|
-| conversion | 50 s | 90 s |
-| s11 | 2 s | 10 s |
-| power | 12 s | 20 s |
-| noise | 7 s | 10 s |
-| comparator | 5 s | 15 s |
-| startup | 112 s | 420 s |
+| conversion | 174 s | 90 s |
+| s11 | 3 s | 10 s |
+| power | 37 s | 20 s |
+| noise | 21 s | 10 s |
+| trim | 7 s | 10 s |
+| comparator | 20 s | 15 s |
+| startup | 301 s | 420 s |
+
+The extracted core has one device a finger (the tail alone has 108), so its transients take about three times as long as the schematic's. The transient decks use the KLU solver, which brought the start-up run at tt from 352 s to 301 s.
 
 ## Layout of the repository
 
@@ -70,9 +82,10 @@ The test command that CI calls is `make ci`. It builds everything from source, r
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `trim_dac.spice` is typed out by `trim_dac.py` |
 | `rtl/` | `trim_sar.sv` and its Icarus build for d_cosim |
-| `benches/` | ngspice decks run by `signoff` |
+| `layout/` | `mixer_core.py`, the gdstk script that draws the core into `build/layout/` |
+| `benches/` | ngspice decks run by `signoff`, and the configuration fragments of `make two_tone` and `make crossings` |
 | `kettlemixer/` | Python: gm/ID tables, measurement code, bench post-processing, datasheet plots |
 | `sizing/` | gm/ID tables made by `kettlemixer/gmid.py` |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `signoff/` | the two sign-off configurations (`mixer.toml` for the whole mixer, `mixer_core.toml` for the drawn core), the locked limits and `pending` |
 | `tests/` | pytest tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes |
