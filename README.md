@@ -62,7 +62,7 @@ The test command that CI calls is `make ci`. It builds everything from source (t
 
 ## CI time
 
-The CI time of this version is recorded below from its run of `.ci/run` on a clean clone. CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
+`.ci/run` on a clean clone of main (commit 3162d71) with an empty HOME took 11 min 43 s of wall time on this machine's 8 cores on 2026-12-25, of which `make ci` took 690 s. Its figures equal those of the table above to every printed digit, and it also gave the S11 of -12.3 dB at the slow and hot crossing. CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
 
 | bench | CPU per run | plan |
 |---|---|---|
