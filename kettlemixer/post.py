@@ -50,17 +50,21 @@ def gain_db(time, port, output, start):
     return db20(if_tone) - db20(rf)
 
 
+def available_dbm(time, envelope, start, period):
+    """Available power of a tone whose open-circuit amplitude a side must stay steady over a record."""
+    window = (time >= start) & (time <= start + period)
+    amplitude = envelope[window]
+    if amplitude.size == 0 or np.ptp(amplitude) > 1e-6 * np.max(amplitude):
+        raise BenchError(f"the RF level is not steady over the record at {start * 1e9:.1f} ns")
+    return 10 * math.log10((2 * amplitude[0]) ** 2 / (8 * SOURCE) / 1e-3)
+
+
 def level_records(time, envelope):
     """Start and available power (dBm) of the record of each level in the conversion run."""
     found = []
     for index in range(LEVELS):
         start = FIRST_SETTLE + index * (STEP_SETTLE + RECORD) + STEP_SETTLE
-        window = (time >= start) & (time <= start + RECORD)
-        amplitude = envelope[window]
-        if amplitude.size == 0 or np.ptp(amplitude) > 1e-6 * np.max(amplitude):
-            raise BenchError(f"the RF level is not steady over the record at {start * 1e9:.1f} ns")
-        available = (2 * amplitude[0]) ** 2 / (8 * SOURCE)
-        found.append((start, 10 * math.log10(available / 1e-3)))
+        found.append((start, available_dbm(time, envelope, start, RECORD)))
     return found
 
 
@@ -204,15 +208,6 @@ def startup(path):
 TWO_TONE_STARTS = (240e-9, 500e-9)
 
 
-def tone_level_dbm(time, envelope, start):
-    """Available power of each tone over a record whose envelope must stay steady."""
-    window = (time >= start) & (time <= start + intermod.RECORD)
-    amplitude = envelope[window]
-    if amplitude.size == 0 or np.ptp(amplitude) > 1e-6 * np.max(amplitude):
-        raise BenchError(f"the RF level is not steady over the record at {start * 1e9:.1f} ns")
-    return 10 * math.log10((2 * amplitude[0]) ** 2 / (8 * SOURCE) / 1e-3)
-
-
 def two_tone(path):
     two = records.read_wrdata(os.path.join(path, "two_tone"))
     single = records.read_wrdata(os.path.join(path, "single_tone"))
@@ -221,8 +216,8 @@ def two_tone(path):
 
     results = []
     for start in TWO_TONE_STARTS:
-        level = tone_level_dbm(two_time, envelope, start)
-        if abs(tone_level_dbm(single_time, single_envelope, start) - level) > 0.01:
+        level = available_dbm(two_time, envelope, start, intermod.RECORD)
+        if abs(available_dbm(single_time, single_envelope, start, intermod.RECORD) - level) > 0.01:
             raise BenchError(f"the single-tone run is not at the two-tone level at {start * 1e9:.1f} ns")
         result = intermod.measure((two_time, two_if), (single_time, single_if), start, level)
         print(f"level {level:.2f} dBm a tone: fundamental {result.fundamental_db:.2f} dBV, "
