@@ -8,9 +8,9 @@ LAYOUT      := build/layout/mixer_core.gds
 
 include rtl/rtl.mk
 
-.PHONY: all venv netlists layout tables run check signoff ci two_tone crossings clean
+.PHONY: all venv netlists layout model tables run check signoff ci two_tone crossings clean
 
-all: venv rtl netlists layout
+all: venv rtl netlists layout model
 
 # PYTHON TOOLS
 $(PYTHON): requirements.txt
@@ -35,6 +35,15 @@ $(LAYOUT): layout/mixer_core.py $(PYTHON)
 # The picture in the datasheet is written by the layout script.
 doc/mixer_core.png: layout/mixer_core.py $(PYTHON)
 	$(PYTHON) layout/mixer_core.py --out $(LAYOUT) --png $@
+
+# VERILOG-A MODEL
+MODEL       := build/model/mixer.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/mixer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # GM/ID TABLES
 tables: venv
