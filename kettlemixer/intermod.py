@@ -26,9 +26,9 @@ class Intermod(NamedTuple):
         return self.im3_db - self.floor_db >= FLOOR_MARGIN
 
 
-def if_frequencies():
+def if_frequencies(tones=TONES):
     """IF fundamentals and lower and upper IM3 products of the two tones."""
-    low, high = (tone - LO for tone in TONES)
+    low, high = (tone - LO for tone in tones)
     return (low, high), (2 * low - high, 2 * high - low)
 
 
@@ -38,15 +38,15 @@ def _db(amplitude):
     return 20 * math.log10(amplitude)
 
 
-def measure(two_tone, single_tone, start, level_dbm):
+def measure(two_tone, single_tone, start, level_dbm, tones=TONES, record=RECORD):
     """IF fundamentals and IM3 of a two-tone record, with the floor of a single-tone record at the same level.
 
-    Each record is a pair (time, IF voltage), read over [start, start + RECORD).
+    Each record is a pair (time, IF voltage), read over [start, start + record).
     """
-    fundamentals, products = if_frequencies()
-    wanted = [abs(spectrum.tone(*two_tone, frequency, start, RECORD).amplitude) for frequency in fundamentals]
-    im3 = [abs(spectrum.tone(*two_tone, frequency, start, RECORD).amplitude) for frequency in products]
-    floor = [abs(spectrum.tone(*single_tone, frequency, start, RECORD).amplitude) for frequency in products]
+    fundamentals, products = if_frequencies(tones)
+    wanted = [abs(spectrum.tone(*two_tone, frequency, start, record).amplitude) for frequency in fundamentals]
+    im3 = [abs(spectrum.tone(*two_tone, frequency, start, record).amplitude) for frequency in products]
+    floor = [abs(spectrum.tone(*single_tone, frequency, start, record).amplitude) for frequency in products]
     if min(wanted) <= max(im3):
         raise ValueError(f"an IF fundamental ({min(wanted):.3g} V) is no larger than the IM3 ({max(im3):.3g} V)")
     return Intermod(level_dbm, _db(min(wanted)), _db(max(im3)), _db(max(max(floor), 1e-30)))
