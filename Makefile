@@ -8,7 +8,7 @@ LAYOUT      := build/layout/mixer_core.gds
 
 include rtl/rtl.mk
 
-.PHONY: all venv netlists layout tables run check signoff ci two_tone crossings clean
+.PHONY: all venv netlists layout tables run flow check signoff ci two_tone crossings clean
 
 all: venv rtl netlists layout
 
@@ -45,6 +45,12 @@ tables: venv
 # draws of the extracted core that CI runs, so the search has a real offset to trim.
 run: all
 	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2
+
+# SAR THROUGH THE STOCK FLOW
+# The same script is the flow bench of signoff/mixer.toml. Here it works in
+# build/flow and needs FLOW_HOME and PDK_ROOT.
+flow:
+	python3 flow/flow.py
 
 # TESTS
 check: all

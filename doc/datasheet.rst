@@ -170,5 +170,5 @@ Not yet characterised
 ---------------------
 
 The Verilog-A model with its IIP3 and gain agreement, the calibration over
-200 mismatch draws and the logic's bench and flow are not built. They are
-listed in ``signoff/pending``.
+200 mismatch draws and the logic's bench are not built. They are listed in
+``signoff/pending``.

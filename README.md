@@ -43,17 +43,23 @@ The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layo
 | model gain error | within 1 dB | | | model | not built |
 | residual offset over 200 draws | at most 8 mV | | | model with the RTL | not built |
 | search over 200 draws | at most 16 cycles | | | model with the RTL | not built |
-| logic bench, reset test, slack, routing | | | | RTL and flow | not built |
+| logic bench, reset test | | | | RTL | not built |
+| setup slack of the routed SAR, 5% derate | at least 0 ns | 2.39 ns | slow | stock OpenROAD flow | met |
+| hold slack of the routed SAR, 5% derate | at least 0 ns | 0.21 ns | fast | stock OpenROAD flow | met |
+| violations after detailed routing | none | 0 | | stock OpenROAD flow | met |
+
+The three rows of the routed SAR come from `signoff sim signoff/mixer.toml flow --corner tt`, which runs the kit's ss and ff standard-cell views at -40 C (`doc/notes/trim_sar.rst`).
 
 `signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS, and `signoff run signoff/mixer.toml` in SIGNOFF OPEN, with every open row in `signoff/pending` with its reason, which CI prints. The datasheet is in `doc/datasheet.rst`, the crossings of the ranges in `doc/crossings.rst` and the design review table in `doc/design_review.rst`.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (which `signoff` runs on the drawn core), GNU make and Python 3 with the packages of `requirements.txt` (gdstk draws the layout). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (which `signoff` runs on the drawn core), GNU make and Python 3 with the packages of `requirements.txt` (gdstk draws the layout). The `flow` bench needs OpenROAD-flow-scripts at `$FLOW_HOME`, with its Yosys and OpenROAD, and the kit at `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine:
 
 - `make run` builds the RTL for d_cosim and the core's layout, and runs the whole mixer with the SAR logic and the extracted core at tt on two mismatch draws (the `startup` bench), printing the offsets before and after the trim.
+- `make flow` runs the SAR through the stock OpenROAD flow in `build/flow` and prints the worst slack and the routing violations, as the `flow` bench does.
 - `make check` runs the tests (pytest).
 - `make layout` draws the core into `build/layout/mixer_core.gds`.
 - `make two_tone` runs the 900 and 905 MHz two-tone on the extracted core at each corner (about 20 minutes a corner), and `make crossings` runs each block's shortest bench at four crossings of the ranges. Neither is part of CI.
@@ -73,6 +79,9 @@ The test command that CI calls is `make ci`. It builds everything from source (t
 | trim | 7 s | 10 s |
 | comparator | 20 s | 15 s |
 | startup | 301 s | 420 s |
+| flow | 82 s | 300 s |
+
+The flow bench's row was measured the same way on a later commit, with 81 s of wall time on one thread.
 
 The extracted core has one device a finger (the tail alone has 108), so its transients take about three times as long as the schematic's. The transient decks use the KLU solver, which brought the start-up run at tt from 352 s to 301 s.
 
@@ -82,6 +91,7 @@ The extracted core has one device a finger (the tail alone has 108), so its tran
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `trim_dac.spice` is typed out by `trim_dac.py` |
 | `rtl/` | `trim_sar.sv` and its Icarus build for d_cosim |
+| `flow/` | the SAR's settings and constraints for the stock OpenROAD flow, and `flow.py`, which runs it and reads its reports |
 | `layout/` | `mixer_core.py`, the gdstk script that draws the core into `build/layout/` |
 | `benches/` | ngspice decks run by `signoff`, and the configuration fragments of `make two_tone` and `make crossings` |
 | `kettlemixer/` | Python: gm/ID tables, measurement code, bench post-processing, datasheet plots |
