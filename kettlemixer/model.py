@@ -41,10 +41,10 @@ def transconductance(path):
     return abs(current_tone) / abs(port_tone)
 
 
-def two_tone_results(path, tones, record, starts):
+def two_tone_results(path, tones, record, starts, prefix=""):
     """Intermodulation at each level of a two-tone run, checked against its single-tone floor."""
-    two = records.read_wrdata(os.path.join(path, "two_tone"))
-    single = records.read_wrdata(os.path.join(path, "single_tone"))
+    two = records.read_wrdata(os.path.join(path, prefix + "two_tone"))
+    single = records.read_wrdata(os.path.join(path, prefix + "single_tone"))
     two_time, two_if, envelope = records.require(two, "time", "ifd", "level")
     single_time, single_if, single_envelope = records.require(single, "time", "ifd", "level")
     results = []
@@ -53,7 +53,7 @@ def two_tone_results(path, tones, record, starts):
         if abs(available_dbm(single_time, single_envelope, start, record) - level) > 0.01:
             raise BenchError(f"the single-tone run is not at the two-tone level at {start * 1e9:.1f} ns")
         result = intermod.measure((two_time, two_if), (single_time, single_if), start, level, tones, record)
-        print(f"{Path(path).name}: {level:.2f} dBm a tone, fundamental {result.fundamental_db:.2f} dBV, "
+        print(f"{'model' if prefix else 'transistor'} two-tone: {level:.2f} dBm a tone, fundamental {result.fundamental_db:.2f} dBV, "
               f"IM3 {result.im3_db:.2f} dBV, single-tone floor {result.floor_db:.2f} dBV")
         if not result.above_floor:
             raise BenchError(f"at {level:.2f} dBm the IM3 stands only {result.im3_db - result.floor_db:.1f} dB "
@@ -135,7 +135,7 @@ def main():
     for name in ("model_conversion", "model_two_tone"):
         decks.run(decks.compose(BENCHES / f"{name}.sp", folder, model_includes, {"vdd": vdd}))
     model_small, model_p1db = model_gain(folder)
-    results = two_tone_results(folder, intermod.TONES, intermod.RECORD, MODEL_STARTS)
+    results = two_tone_results(folder, intermod.TONES, intermod.RECORD, MODEL_STARTS, "model_")
     highest = max(result.level_dbm for result in results + fit)
     if highest > model_p1db.value - COMPRESSION_MARGIN:
         raise BenchError(f"the two-tone level {highest:.2f} dBm is within {COMPRESSION_MARGIN:g} dB "

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kettlemixer import post, records, sparams, spectrum  # noqa: E402
+from kettlemixer import intermod, model, post, records, sparams, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -39,6 +39,38 @@ def reflection_curves(run):
     return curves
 
 
+def intermod_points(run):
+    """Weaker fundamental and stronger IM3 against the level a tone, transistor fit and model, each corner."""
+    points = {}
+    for corner in CORNERS:
+        folder = os.path.join(run, "spec", "model", corner)
+        fit = model.two_tone_results(folder, model.FIT_TONES, model.FIT_RECORD, model.FIT_STARTS)
+        fitted = model.two_tone_results(folder, intermod.TONES, intermod.RECORD, model.MODEL_STARTS, "model_")
+        points[corner] = (fit, fitted)
+    return points
+
+
+def save_intermod(points, path):
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    span = np.array([-45.0, 0.0])
+    for index, (corner, (fit, fitted)) in enumerate(points.items()):
+        colour = f"C{index}"
+        low = fitted[0]
+        axis.plot(span, low.fundamental_db + (span - low.level_dbm), "-", color=colour, linewidth=0.8)
+        axis.plot(span, low.im3_db + 3 * (span - low.level_dbm), "--", color=colour, linewidth=0.8,
+                  label=f"{corner} model, IIP3 {min(r.iip3_dbm for r in fitted):.1f} dBm")
+        axis.plot([r.level_dbm for r in fit], [r.im3_db for r in fit], "o", color=colour, markersize=4)
+        axis.plot([r.level_dbm for r in fit], [r.fundamental_db for r in fit], "s", color=colour, markersize=4)
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("available power a tone (dBm)")
+    axis.set_ylabel("IF tone (dBV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, title="lines: model, marks: extracted core", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def save(curves, xlabel, ylabel, path, style="-", marker=None):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner, (x, y) in curves.items():
@@ -62,6 +94,7 @@ def main(argv=None):
     save(conversion_curves(args.run), "available RF power (dBm)", "IF power into 2 kohm (dBm)",
          os.path.join(args.out, "conversion.png"), style="o-")
     save(reflection_curves(args.run), "frequency (MHz)", "S11 (dB)", os.path.join(args.out, "s11.png"), marker=900)
+    save_intermod(intermod_points(args.run), os.path.join(args.out, "intermod.png"))
     return 0
 
 

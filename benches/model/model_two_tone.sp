@@ -49,7 +49,7 @@ save if_p if_n envelope
 tran 5p 700.2n 0 5p
 let ifd = v(if_p) - v(if_n)
 let level = v(envelope)
-wrdata two_tone ifd level
+wrdata model_two_tone ifd level
 destroy all
 
 * SINGLE TONE FLOOR
@@ -58,6 +58,6 @@ reset
 tran 5p 700.2n 0 5p
 let ifd = v(if_p) - v(if_n)
 let level = v(envelope)
-wrdata single_tone ifd level
+wrdata model_single_tone ifd level
 .endc
 .end
