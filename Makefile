@@ -47,7 +47,7 @@ run: all
 	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2
 
 # TESTS
-check: all
+check: all rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF

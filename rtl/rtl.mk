@@ -5,7 +5,7 @@ IVERILOG       ?= iverilog
 NGSPICE_LIBDIR ?= /usr/local/lib/ngspice
 RTL_COSIM_LIBS := $(addprefix $(NGSPICE_LIBDIR)/,ivlng.so ivlng.vpi libvvp.so)
 
-.PHONY: rtl clean-rtl
+.PHONY: rtl rtl-test clean-rtl
 
 rtl: $(RTL_VVP) | $(RTL_COSIM_LIBS)
 
@@ -20,6 +20,13 @@ $(RTL_VVP): $(RTL_SOURCES) rtl/rtl.mk
 $(RTL_COSIM_LIBS):
 	@echo "rtl: $@ is missing, ngspice needs its Icarus d_cosim libraries" >&2
 	@exit 1
+
+# TESTBENCH AND RESET TEST
+# The figures are judged by signoff. Here any failed check or unknown output
+# also fails the target.
+rtl-test:
+	@figures=$$(IVERILOG=$(IVERILOG) sh rtl/test.sh) || exit 1; echo "$$figures"; \
+	! echo "$$figures" | grep -qv ' = 0$$'
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)
