@@ -62,7 +62,7 @@ flow:
 	python3 flow/flow.py
 
 # TESTS
-check: all
+check: all rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
