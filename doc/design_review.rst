@@ -40,8 +40,8 @@ Plan review
        coherent record), the cycle count and the mute depth, and fails when
        ``done`` never rises. Project rows hold them on two draws a corner.
      - ``startup`` rows ``startup_offset``, ``startup_cycles`` and
-       ``startup_mute``. The planted logic fault waits for the RTL bench
-       (listed in ``signoff/pending``).
+       ``startup_mute``, and the planted logic fault ``decision_sense``
+       (the decision inverted), caught by the ``rtl`` bench.
    * - 3
      - A configuration of kind models has no DRC, LVS or extraction, so a
        drawn core would go unchecked.
@@ -66,26 +66,33 @@ Plan review
      - A cubic fitted near compression cannot give an IIP3 11 dB above
        P1dB.
      - medium
-     - The model's third-order term is to come from a two-tone at least
-       15 dB below P1dB, with the IM3 slope checked.
-     - ``make two_tone`` on the extracted core prints the IM3 slope between
-       two levels at least 15 dB below P1dB. The model bench is not built yet
-       (listed in ``signoff/pending``).
+     - The model's third-order term comes from a two-tone at -37 and
+       -32 dBm a tone on the extracted core, with the IM3 slope checked
+       (3 within 0.5) and a single-tone floor at least 20 dB under the IM3.
+       The bench stops when its highest level is within 15 dB of the
+       fitted model's P1dB.
+     - ``model`` bench at every corner (``fit_im3_slope``, and the rows
+       ``iip3`` and ``iip3_typical``). ``make two_tone`` prints the slope of
+       the 900 and 905 MHz pair. The planted fault
+       ``degeneration_coil_tenth`` brings P1dB within 15 dB of the fit's
+       levels and is caught by ``iip3``.
    * - 6
      - The offset budget counted 200 draws, not 1,200, and the comparator
        at its own limit failed the residual.
      - medium
      - DAC step near 1.2 mV, comparator sigma target 1.2 mV.
-     - ``comparator`` bench (30 draws a corner, sigma) and the ``trim``
-       rows (30 draws a corner). The residual over 1,200 draws waits for
-       the calibration bench (listed).
+     - ``comparator`` bench (30 draws a corner, sigma), the ``trim`` rows
+       (30 draws a corner) and the ``calibration`` bench, whose rows
+       ``residual_offset`` and ``search_cycles`` hold 200 draws on each of
+       two samples at every corner.
    * - 7
      - A model gain fitted to the full chain and compared with the same run
        agrees by construction.
      - medium
-     - The model takes its parameters from block benches and is compared
-       with a fresh full-chain transistor gain.
-     - Not built yet. Listed under the model bench.
+     - The model takes its transconductance from a run into held IF pins
+       and its IF impedance from a current injected at the IF, and is
+       compared with a separate full-chain transistor run at -40 dBm.
+     - ``model`` bench, row ``model_gain`` at every corner.
    * - 8
      - An asynchronous reset released without a synchroniser, or exactly on
        a clock edge, lets flops leave reset in different cycles.
@@ -93,9 +100,12 @@ Plan review
      - ``rst_n`` asserts asynchronously and is released through two flops.
        Unused state codes return to reset, and synthesis keeps the binary
        state code. Benches release reset 10 ns after a rising edge.
-     - ``tests/test_rtl_cosim.py`` (releases beside an edge, a reset in the
-       middle of a search) and the ``startup`` bench. The RTL bench with a
-       release on the edge is listed.
+     - ``rtl`` bench (``rtl/tb/trim_sar_tb.sv``: releases on a rising edge,
+       1 ps before and after one and at random phases, a reset in the middle
+       of a search, forced unused state codes) with row ``logic_bench``, the
+       Icarus reset test with row ``logic_reset``, ``tests/test_rtl_cosim.py``
+       and the ``startup`` bench. The planted fault ``decision_sense`` is
+       caught by ``logic_bench``.
    * - 9
      - The CPU budget was a floor and left out the planted faults.
      - low
@@ -123,9 +133,11 @@ Later reading of the plan
        two-tone through the transconductor, running quad and loaded
        outputs, and the 900 and 905 MHz two-tone on the extracted core is
        recorded beside it.
-     - ``make two_tone`` runs the whole mixer with the extracted core at
-       each corner, and its table is in the datasheet. The model half is
-       not built yet (listed under the model bench).
+     - The ``model`` bench fits the coefficient from a 900 and 915 MHz
+       two-tone through the whole mixer with the extracted core, read at the
+       loaded IF, with the IF impedance taken out. ``make two_tone`` runs the
+       900 and 905 MHz pair at each corner, and the datasheet puts the two
+       IIP3 side by side.
    * - B
      - The calibration model gives the DAC equal steps, so mismatch between
        its binary groups (worst at the mid-scale step) is never judged.
@@ -134,8 +146,9 @@ Later reading of the plan
        the calibration bench must use the weights measured on each
        mismatched instance.
      - ``trim`` rows ``trim_step``, ``trim_carry`` and ``trim_headroom`` on
-       30 draws a corner. The model half is not built yet (listed under the
-       calibration bench).
+       30 draws a corner. The ``calibration`` bench measures the six group
+       weights of 16 mismatched instances and draws unequal steps from
+       their spread.
 
 Second round, after the first cut
 ---------------------------------
@@ -160,7 +173,9 @@ Second round, after the first cut
        keep their schematic names in the extracted netlist, because with
        the quad at balance the port's signal cancels at the IF pins.
      - Every row of ``signoff/mixer.toml`` runs on the extracted core. The
-       model bench is not built yet (listed).
+       ``model`` and ``calibration`` benches take every parameter through
+       the core's pins, and the loop deck reads the LO ripple at the
+       comparator's inputs, which are outside the core.
    * - 11
      - A resistor drawn as series bars extracts high while LVS still
        matches.
