@@ -73,9 +73,7 @@ Plan review
        fitted model's P1dB.
      - ``model`` bench at every corner (``fit_im3_slope``, and the rows
        ``iip3`` and ``iip3_typical``). ``make two_tone`` prints the slope of
-       the 900 and 905 MHz pair. The planted fault
-       ``degeneration_coil_tenth`` brings P1dB within 15 dB of the fit's
-       levels and is caught by ``iip3``.
+       the 900 and 905 MHz pair.
    * - 6
      - The offset budget counted 200 draws, not 1,200, and the comparator
        at its own limit failed the residual.
