@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kettlemixer import intermod, model, post, records, sparams, spectrum  # noqa: E402
+from kettlemixer import intermod, model, post, records, sparams  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -20,12 +20,11 @@ def conversion_curves(run):
     for corner in CORNERS:
         data = records.read_wrdata(os.path.join(run, "spec", "conversion", corner, "conversion"))
         time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
-        levels, outputs = [], []
+        levels, gains = [], []
         for start, level in post.level_records(time, envelope):
             levels.append(level)
-            if_tone = spectrum.tone(time, output, post.IF, start, post.RECORD).amplitude
-            outputs.append(spectrum.dbm(abs(if_tone), 2000.0))
-        curves[corner] = (np.array(levels), np.array(outputs))
+            gains.append(post.gain_db(time, port, output, start))
+        curves[corner] = (np.array(levels), np.array(gains))
     return curves
 
 
@@ -91,7 +90,7 @@ def main(argv=None):
     parser.add_argument("run", help="sign-off output folder, e.g. build/signoff/mixer")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
-    save(conversion_curves(args.run), "available RF power (dBm)", "IF power into 2 kohm (dBm)",
+    save(conversion_curves(args.run), "available RF power (dBm)", "conversion gain (dB)",
          os.path.join(args.out, "conversion.png"), style="o-")
     save(reflection_curves(args.run), "frequency (MHz)", "S11 (dB)", os.path.join(args.out, "s11.png"), marker=900)
     save_intermod(intermod_points(args.run), os.path.join(args.out, "intermod.png"))
