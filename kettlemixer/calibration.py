@@ -32,7 +32,7 @@ SETTLE = 20e-9             # after done, about 13 time constants of the IF
 MUTED_START = RELEASE - 40e-9
 STOP = FIRST_EDGE + PERIOD * (math.ceil((RELEASE - FIRST_EDGE) / PERIOD) + BUDGET - 1) + SETTLE + post.RECORD
 SAVED_FROM = MUTED_START - 10e-9
-MAX_STEP = 20e-12
+MAX_STEP = 50e-12        # a 20 ps step moved the worst residual of a tt draw by 27 uV
 
 OFFSET_CHECK = 20e-6       # V, muted record against the drawn offset
 

@@ -1,4 +1,4 @@
-"""Mismatch of the mixer from repeated transistor instances in one ngspice run."""
+"""Mismatch of the mixer from sixteen transistor draws at the sample's corner."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,23 +30,148 @@ class Instance:
     common: float          # V, IF common mode at code 32
 
 
-# DECK
+# DECKS
+# ngspice's parse of one deck grows with the square of its size: one extracted mixer reads in
+# 4 s, four in 46 s, and sixteen took most of half an hour. Each mixer instance is therefore
+# its own run on the sample's header, with the mismatch seed moved on by 1000 for each
+# instance after the first, so the sixteen are sixteen draws. The sixteen comparators are
+# small and share one deck on the sample's own seed.
 
-def instance_lines(k):
+SEED_STEP = 1000
+
+
+def seeded(header, instance):
+    """The sample's header with its mismatch seed moved on for one instance."""
+    lines = header.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".option"] and "seed=" in line]
+    if len(found) != 1:
+        raise MismatchError(f"the header holds {len(found)} '.option seed=' lines, one expected")
+    words = lines[found[0]].split()
+    seeds = [word for word in words if word.startswith("seed=")]
+    if len(seeds) != 1:
+        raise MismatchError(f"cannot read the seed in {lines[found[0]]!r}")
+    seed = int(seeds[0].split("=", 1)[1])
+    lines[found[0]] = " ".join(f"seed={seed + SEED_STEP * instance}" if word == seeds[0] else word for word in words)
+    return "\n".join(lines) + "\n"
+
+
+def instance_deck(header, netlist, root, pdk):
+    """One mixer at DC balance, at the trim codes, then with a probe current for its IF resistance."""
+    return f"""balance offset, trim DAC group weights and IF resistance of one mismatched mixer
+.include {header}
+.include {netlist}
+.include {root}/spice/mixer.spice
+.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 0.5
+vreference refsupply 0 {{vdd}}
+iref refsupply iref 100u
+
+* RF PORT QUIET AND LO AT BALANCE, 50 OHM A SIDE
+rrfp rf_p 0 50
+rrfn rf_n 0 50
+vlop losp 0 0
+vlon losn 0 0
+rlop losp lo_p 50
+rlon losn lo_n 50
+
+* TRIM CODE, MUTE ON AND COMPARATOR IDLE THROUGH KIT CELLS
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 {{vdd}}
+xt0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xt1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xt2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xt3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xt4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xt5 code5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+xmt high 0 0 vdd vdd mute sky130_fd_sc_hd__buf_8
+xck low 0 0 vdd vdd comp_clk sky130_fd_sc_hd__buf_1
+
+* MIXER, IF LOAD AND PROBE
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer
+rifl if_p if_n 2k
+cifl if_p if_n 1p
+iprobe if_n if_p 0
+ccomp comp 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save supply if_p if_n
+
+* CODES
+* Code 32, each bit toggled, 0 and 32 again. The sources are altered and the circuit is never
+* reparsed, so it keeps its one mismatch draw, and the repeat at code 32 must agree.
+setplot const
+let codes = vector({len(CODES)})
+{chr(10).join(f"let codes[{index}] = {code}" for index, code in enumerate(CODES))}
+let ifd = vector({len(CODES)}) * 0 + {UNSOLVED}
+let rail = 0
+op
+let const.rail = v(supply)
+destroy all
+let index = 0
+while index < {len(CODES)}
+  let code = codes[index]
+  let bit = 0
+  while bit < 6
+    let volts = rail * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+    set name = vcode$&bit
+    alter $name dc = $&volts
+    let bit = bit + 1
+  end
+  op
+  let const.ifd[const.index] = v(if_p) - v(if_n)
+  destroy all
+  let index = index + 1
+end
+setscale codes
+wrdata instance_trim ifd
+
+* IF AT CODE 32
+* The last code is 32 again. A probe current gives the IF's differential resistance, which
+* sets the source resistance of the comparator deck. ngspice takes a vector of one as a
+* scalar, so each figure is written twice.
+let start = vector(2) * 0 + {UNSOLVED}
+let slope = vector(2) * 0 - 1
+let common = vector(2) * 0 + {UNSOLVED}
+op
+let const.start[0] = v(if_p) - v(if_n)
+let const.common[0] = (v(if_p) + v(if_n)) / 2
+destroy all
+alter iprobe dc = {PROBE:g}
+op
+let const.slope[0] = (v(if_p) - v(if_n) - const.start[0]) / {PROBE:g}
+destroy all
+let start[1] = start[0]
+let slope[1] = slope[0]
+let common[1] = common[0]
+let instance = vector(2)
+setscale instance
+wrdata instance_if start slope common
+.endc
+.end
+"""
+
+
+def comparator_lines(k):
     return f"""
-* INSTANCE {k}
-rsupply_{k} supply vdd_{k} 0.5
-iref_{k} refsupply iref_{k} 100u
-rrfp_{k} rf_p_{k} 0 50
-rrfn_{k} rf_n_{k} 0 50
-rlop_{k} losp lo_p_{k} 50
-rlon_{k} losn lo_n_{k} 50
-xck_{k} clock_in 0 0 vdd_{k} vdd_{k} comp_clk_{k} sky130_fd_sc_hd__buf_2
-xdut_{k} vdd_{k} 0 rf_p_{k} rf_n_{k} lo_p_{k} lo_n_{k} if_p_{k} if_n_{k} iref_{k} mute
-+ trim0 trim1 trim2 trim3 trim4 trim5 comp_clk_{k} comp_{k} mixer
-rifl_{k} if_p_{k} if_n_{k} 2k
+* COMPARATOR {k}
+vdrive_p_{k} drive_p_{k} common 0
+vdrive_n_{k} drive_n_{k} common 0
+rdrive_p_{k} drive_p_{k} if_p_{k} {{side}}
+rdrive_n_{k} drive_n_{k} if_n_{k} {{side}}
 cifl_{k} if_p_{k} if_n_{k} 1p
-iinject_{k} if_n_{k} if_p_{k} 0
+xck_{k} clock_in 0 0 vdd vdd comp_clk_{k} sky130_fd_sc_hd__buf_2
+xcomp_{k} if_p_{k} if_n_{k} comp_clk_{k} comp_{k} vdd 0 comparator
 cload_{k} comp_{k} 0 5f
 """
 
@@ -68,110 +193,51 @@ DECISION = """  let lowest = vecmin(v(comp_{k}) + 10 * (1 - held))
     end
   end"""
 
-INJECTION = """  let value = const.current[{k}]
-  alter iinject_{k} dc = $&value"""
+# Each side is driven from the common mode by half the trial, so the altered values stay small
+# and keep their digits when ngspice writes them into the alter line.
+DRIVE = """  let value = const.middle[{k}] / 2
+  alter vdrive_p_{k} dc = $&value
+  let value = -const.middle[{k}] / 2
+  alter vdrive_n_{k} dc = $&value"""
 
 
-def deck(header, netlist, root, pdk):
-    """Deck of INSTANCES mixers at DC balance, with the trim codes and the comparator search."""
-    return f"""balance offset, trim DAC group weights and comparator offset of {INSTANCES} mismatched mixers
+def comparator_deck(header, netlist, pdk, common, resistance):
+    """INSTANCES comparators at the IF common mode, each fed through half the IF's resistance a side."""
+    return f"""input offset of {INSTANCES} mismatched comparators at the IF common mode
 .include {header}
 .include {netlist}
-.include {root}/spice/mixer.spice
 .include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* SUPPLY AND REFERENCE
+.param common = {common:.6g}
+.param side = {resistance / 2:.6g}
+
+* SUPPLY AND IF COMMON MODE
 vsupply supply 0 {{vdd}}
-vreference refsupply 0 {{vdd}}
-
-* LO AT BALANCE
-vlop losp 0 0
-vlon losn 0 0
-
-* SHARED CONTROLS THROUGH KIT CELLS
-* The trim code and the mute load only gates at DC, so one cell drives every instance.
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 {{vdd}}
-rcells supply vcells 0.5
-xt0 code0 0 0 vcells vcells trim0 sky130_fd_sc_hd__buf_1
-xt1 code1 0 0 vcells vcells trim1 sky130_fd_sc_hd__buf_1
-xt2 code2 0 0 vcells vcells trim2 sky130_fd_sc_hd__buf_1
-xt3 code3 0 0 vcells vcells trim3 sky130_fd_sc_hd__buf_1
-xt4 code4 0 0 vcells vcells trim4 sky130_fd_sc_hd__buf_1
-xt5 code5 0 0 vcells vcells trim5 sky130_fd_sc_hd__buf_1
-xtie 0 0 vcells vcells high low sky130_fd_sc_hd__conb_1
-xmt high 0 0 vcells vcells mute sky130_fd_sc_hd__buf_8
+rsupply supply vdd 0.5
+vcommon common 0 {{common}}
 
 * COMPARATOR CLOCK
-* Low at every operating point. A transient evaluates from 5 ns to 30 ns and then holds.
+* One evaluation from 5 ns to 30 ns, then the decision is read while the latch holds it.
 vclock clock_in 0 pulse(0 {{vdd}} 5n 100p 100p 24.9n 50n)
-{"".join(instance_lines(k) for k in range(INSTANCES))}
+{"".join(comparator_lines(k) for k in range(INSTANCES))}
 
-.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save supply {" ".join(f"if_p_{k} if_n_{k} comp_{k}" for k in range(INSTANCES))}
 
-* CODES
-* Code 32, each bit toggled, 0 and 32 again. The sources are altered and the circuit is never
-* reparsed, so it keeps its one mismatch draw, and the repeat at code 32 must agree.
-setplot const
-let codes = vector({len(CODES)})
-{chr(10).join(f"let codes[{index}] = {code}" for index, code in enumerate(CODES))}
-{each(f"let ifd_{{k}} = vector({len(CODES)}) * 0 + {UNSOLVED}")}
-let rail = 0
-op
-let const.rail = v(supply)
-destroy all
-let index = 0
-while index < {len(CODES)}
-  let code = codes[index]
-  let bit = 0
-  while bit < 6
-    let volts = rail * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-    set name = vcode$&bit
-    alter $name dc = $&volts
-    let bit = bit + 1
-  end
-  op
-{each("  let const.ifd_{k}[const.index] = v(if_p_{k}) - v(if_n_{k})")}
-  destroy all
-  let index = index + 1
-end
-setscale codes
-wrdata instances_trim {" ".join(f"ifd_{k}" for k in range(INSTANCES))}
-
-* COMPARATOR OFFSETS
-* Code 32 again. Two operating points give each IF's differential and its resistance against
-* the injected current, so every trial can set the voltage at the pins.
-let start = vector({INSTANCES}) * 0 + {UNSOLVED}
-let slope = vector({INSTANCES}) * 0 - 1
-let common = vector({INSTANCES}) * 0 + {UNSOLVED}
-op
-{each("let const.start[{k}] = v(if_p_{k}) - v(if_n_{k})")}
-{each("let const.common[{k}] = (v(if_p_{k}) + v(if_n_{k})) / 2")}
-destroy all
-{each(f"alter iinject_{{k}} dc = {PROBE:g}")}
-op
-{each(f"let const.slope[{{k}}] = (v(if_p_{{k}}) - v(if_n_{{k}}) - const.start[{{k}}]) / {PROBE:g}")}
-destroy all
-
 * SEARCH
-* Every instance halves its own interval on each trial, and each trial starts from a DC point.
+* Every comparator halves its own interval on each trial, and each trial starts from a DC point.
+setplot const
+let middle = vector({INSTANCES}) * 0
 let low = vector({INSTANCES}) * 0 - {SPAN:g}
 let high = vector({INSTANCES}) * 0 + {SPAN:g}
 let undecided = vector({INSTANCES}) * 0
 let trial = 0
 while trial < {TRIALS}
   let middle = (low + high) / 2
-  let current = (middle - start) / slope
-{each(INJECTION)}
+{each(DRIVE)}
   tran 100p 40n
   let held = (time gt 30.5n) & (time lt 40n)
   let rail = vecmax(v(supply))
@@ -181,16 +247,16 @@ while trial < {TRIALS}
 end
 
 * FLIP POINTS AT THE PINS
-let found = (low + high) / 2
-let current = (found - start) / slope
+let middle = (low + high) / 2
+let found = middle
 let pins = vector({INSTANCES}) * 0 + {UNSOLVED}
-{each(INJECTION)}
+{each(DRIVE)}
 op
 {each("let const.pins[{k}] = v(if_p_{k}) - v(if_n_{k})")}
 destroy all
 let instance = vector({INSTANCES})
 setscale instance
-wrdata instances_comparator start slope common found pins undecided
+wrdata comparators found pins undecided
 .endc
 .end
 """
@@ -244,5 +310,54 @@ def read(folder):
 
 
 def measure(folder, header, netlist, root, pdk):
-    runs.run(folder, "instances", deck(header, netlist, root, pdk))
+    """Balance offset, group weights and comparator offset of INSTANCES draws at the sample's corner."""
+    folder = Path(folder)
+    text = Path(header).read_text()
+    trims, probes = [], []
+    for k in range(INSTANCES):
+        work = folder / f"instance_{k:02d}"
+        work.mkdir(exist_ok=True)
+        (work / "header.spice").write_text(seeded(text, k))
+        runs.run(work, "instance", instance_deck(work / "header.spice", netlist, root, pdk))
+        levels = records.read_wrdata(work / "instance_trim")
+        if levels.scale != "codes":
+            raise MismatchError(f"{levels.path}: the scale is {levels.scale!r}, not codes")
+        trims.append(records.require(levels, "codes", "ifd"))
+        probes.append(records.require(records.read_wrdata(work / "instance_if"), "start", "slope", "common"))
+
+    codes = trims[0][0]
+    if any(list(other) != list(codes) for other, _ in trims):
+        raise MismatchError("the instances were solved at different codes")
+    start, slope, common = (np.array([float(probe[index][0]) for probe in probes]) for index in range(3))
+    solved(folder, "common", common)
+    if np.any(slope <= 0):
+        raise MismatchError(f"an IF differential resistance is not positive: {slope}")
+
+    runs.run(folder, "comparators", comparator_deck(header, netlist, pdk, float(np.mean(common)), float(np.mean(slope))))
+    decided = records.read_wrdata(folder / "comparators")
+    if decided.scale != "instance":
+        raise MismatchError(f"{decided.path}: the scale is {decided.scale!r}, not instance")
+    found, pins, undecided = records.require(decided, "found", "pins", "undecided")
+    if len(found) != INSTANCES:
+        raise MismatchError(f"{decided.path}: {len(found)} comparators, expected {INSTANCES}")
+
+    write_records(folder, codes, [level for _, level in trims],
+                  {"start": start, "slope": slope, "common": common, "found": found, "pins": pins,
+                   "undecided": undecided})
     return read(folder)
+
+
+def write_records(folder, codes, levels, table):
+    """The per-instance results as the two records that read() takes."""
+    folder = Path(folder)
+    with open(folder / "instances_trim", "w") as handle:
+        names = ["codes"] + [f"ifd_{k}" for k in range(len(levels))]
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in np.column_stack([codes, *levels]):
+            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+    with open(folder / "instances_comparator", "w") as handle:
+        names = ["instance", *table]
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        columns = [np.arange(len(levels), dtype=float), *table.values()]
+        for row in np.column_stack(columns):
+            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")

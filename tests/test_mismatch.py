@@ -123,13 +123,60 @@ def test_a_missing_record_fails(tmp_path):
         mismatch.read(tmp_path)
 
 
-# DECK
+# DECKS
 
-def test_deck_repeats_the_mixer_without_multipliers():
-    text = mismatch.deck("/run/header.spice", "/run/cells.spice", "/project", "/pdk")
+def test_instance_deck_holds_one_mixer_without_multipliers():
+    text = mismatch.instance_deck("/run/header.spice", "/run/cells.spice", "/project", "/pdk")
     lines = text.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    instances = re.findall(r"^xdut_(\d+) .*$", text, re.M)
-    assert sorted(map(int, instances)) == list(range(mismatch.INSTANCES))
+    assert len(re.findall(r"^xdut .* mixer$", text, re.M)) == 1
     assert not re.search(r"\bm\s*=", text)
     assert "mixer_core.spice" not in text
+
+
+def test_comparator_deck_repeats_the_comparator():
+    text = mismatch.comparator_deck("/run/header.spice", "/run/cells.spice", "/pdk", 1.2, 800.0)
+    instances = re.findall(r"^xcomp_(\d+) .* comparator$", text, re.M)
+    assert sorted(map(int, instances)) == list(range(mismatch.INSTANCES))
+    assert ".param side = 400" in text
+    assert not re.search(r"\bm\s*=", text)
+
+
+# SEEDS
+
+HEADER = "* tt sample 2\n.param MC_MM_SWITCH=1\n.option seed=2 \n.temp 27\n"
+
+
+def test_first_instance_keeps_the_sample_seed():
+    assert ".option seed=2" in mismatch.seeded(HEADER, 0)
+
+
+def test_later_instances_move_the_seed_on():
+    assert ".option seed=3002" in mismatch.seeded(HEADER, 3)
+    assert mismatch.seeded(HEADER, 3).count("seed=") == 1
+    assert "MC_MM_SWITCH=1" in mismatch.seeded(HEADER, 3)
+
+
+def test_a_header_without_one_seed_fails():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeded("* no seed\n.temp 27\n", 1)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeded(HEADER + ".option seed=5\n", 1)
+
+
+# WRITTEN RECORDS
+
+def test_written_records_read_back(tmp_path):
+    codes = np.array(mismatch.CODES, dtype=float)
+    count = mismatch.INSTANCES
+    levels = [np.array(levels_of(k)) for k in range(count)]
+    table = {"start": np.array(offsets()), "slope": np.full(count, 620.0), "common": np.full(count, 1.24),
+             "found": np.array(comparators()), "pins": np.array(comparators()), "undecided": np.zeros(count)}
+    mismatch.write_records(tmp_path, codes, levels, table)
+    found = mismatch.read(tmp_path)
+    assert [instance.offset for instance in found] == pytest.approx(offsets(), abs=1e-9)
+    assert [instance.comparator for instance in found] == pytest.approx(comparators())
+
+
+def levels_of(k):
+    return levels(offsets()[k], [weight * (1 + 0.01 * k) for weight in BINARY])
