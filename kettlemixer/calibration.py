@@ -32,7 +32,7 @@ SETTLE = 20e-9             # after done, about 13 time constants of the IF
 MUTED_START = RELEASE - 40e-9
 STOP = FIRST_EDGE + PERIOD * (math.ceil((RELEASE - FIRST_EDGE) / PERIOD) + BUDGET - 1) + SETTLE + post.RECORD
 SAVED_FROM = MUTED_START - 10e-9
-MAX_STEP = 50e-12        # a 20 ps step moved the worst residual of a tt draw by 27 uV
+MAX_STEP = 100e-12       # against a 20 ps step, 50 ps and 100 ps moved a residual of 3.46 mV by 27 uV and 0.1 uV
 
 OFFSET_CHECK = 20e-6       # V, muted record against the drawn offset
 
@@ -332,7 +332,7 @@ def calibrate(settings):
     spent = child_seconds()
     includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]]
     instances = mismatch.measure(folder, *includes, decks.ROOT, os.environ["PDK_ROOT"])
-    print(f"instances: {len(instances)} measured in one run, {child_seconds() - spent:.1f} s CPU")
+    print(f"instances: {len(instances)} measured, {child_seconds() - spent:.1f} s CPU")
     found = spreads(instances)
     print(f"balance offset: mean {found.offset_mean * 1e3:+.3f} mV, sigma {found.offset_sigma * 1e3:.3f} mV")
     print(f"comparator offset: mean {found.comparator_mean * 1e3:+.3f} mV, sigma {found.comparator_sigma * 1e3:.3f} mV")

@@ -30,8 +30,10 @@ Fix
   fed from the mean IF common mode of the sixteen mixers through half of
   their mean IF resistance a side, with the 1 pF load across, and all are
   bisected together.
-- The draws use a 50 ps step. On the worst draw of a tt sample it moved the
-  residual by 27 uV against a 20 ps step.
+- The draws use a 100 ps step, 0.6 s a draw. On the worst draw of a tt
+  sample a 20 ps step gave a residual of 3.4614 mV, 50 ps 3.4346 mV and
+  100 ps 3.4613 mV, so the step moves the residual by tens of microvolts
+  as the LO ripple's phase at each decision moves.
 
 The sixteen instances and the comparators then took 114 s at tt. The
 architecture's single deck is kept in spirit: every instance is a separate
