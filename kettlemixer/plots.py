@@ -1,6 +1,7 @@
 """Datasheet plots from the records of a sign-off run."""
 
 import argparse
+import csv
 import os
 import sys
 
@@ -70,6 +71,40 @@ def save_intermod(points, path):
     plt.close(figure)
 
 
+def calibration_offsets(run):
+    """Offsets before and after the search over every draw of every corner and sample, in mV."""
+    before, after = [], []
+    folder = os.path.join(run, "spec", "calibration")
+    samples = sorted(name for name in os.listdir(folder) if name.split("_sample_")[0] in CORNERS)
+    if len(samples) != 2 * len(CORNERS):
+        raise ValueError(f"{folder} holds {len(samples)} sample runs, not {2 * len(CORNERS)}")
+    for sample in samples:
+        with open(os.path.join(folder, sample, "draws.csv")) as handle:
+            rows = list(csv.DictReader(handle))
+        if len(rows) != 200:
+            raise ValueError(f"{sample} holds {len(rows)} draws, not 200")
+        before += [float(row["before_mv"]) for row in rows]
+        after += [float(row["residual_mv"]) for row in rows]
+    return np.array(before), np.array(after)
+
+
+def save_offsets(offsets, path):
+    before, after = offsets
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    bins = np.arange(-30, 30.5, 1.0)
+    axis.hist(before, bins=bins, alpha=0.6, label=f"before (balance estimate), {before.size} draws")
+    axis.hist(after, bins=bins, alpha=0.8, label=f"after the search, worst {np.max(np.abs(after)):.2f} mV")
+    for limit in (-8, 8):
+        axis.axvline(limit, color="grey", linewidth=0.8)
+    axis.set_xlabel("differential IF offset (mV)")
+    axis.set_ylabel("draws")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def save(curves, xlabel, ylabel, path, style="-", marker=None):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner, (x, y) in curves.items():
@@ -94,6 +129,7 @@ def main(argv=None):
          os.path.join(args.out, "conversion.png"), style="o-")
     save(reflection_curves(args.run), "frequency (MHz)", "S11 (dB)", os.path.join(args.out, "s11.png"), marker=900)
     save_intermod(intermod_points(args.run), os.path.join(args.out, "intermod.png"))
+    save_offsets(calibration_offsets(args.run), os.path.join(args.out, "offsets.png"))
     return 0
 
 
