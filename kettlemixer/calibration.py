@@ -345,13 +345,12 @@ def calibrate(settings):
     work = folder / "draws"
     work.mkdir(exist_ok=True)
     spent = child_seconds()
-    outcomes = []
-    for index, draw in enumerate(drawn):
-        result = run_draw(work, index, model_card(draw, fitted), settings["SIGNOFF_VDD"])
+    outcomes = runs.share(len(drawn), lambda index, where: run_draw(where, index, model_card(drawn[index], fitted),
+                                                                     settings["SIGNOFF_VDD"]), work)
+    for index, (draw, result) in enumerate(zip(drawn, outcomes)):
         if abs(result.before - draw.offset) > OFFSET_CHECK:
             raise CalibrationError(f"draw {index}: the muted record gives {result.before * 1e3:.4f} mV "
                                    f"for a drawn offset of {draw.offset * 1e3:.4f} mV")
-        outcomes.append(result)
     seconds = child_seconds() - spent
     print(f"draws: {len(drawn)} in {seconds:.1f} s CPU, {seconds / len(drawn):.2f} s a draw")
     write_table(folder / "draws.csv", drawn, outcomes)

@@ -313,8 +313,7 @@ def measure(folder, header, netlist, root, pdk):
     """Balance offset, group weights and comparator offset of INSTANCES draws at the sample's corner."""
     folder = Path(folder)
     text = Path(header).read_text()
-    trims, probes = [], []
-    for k in range(INSTANCES):
+    def solve(k, _):
         work = folder / f"instance_{k:02d}"
         work.mkdir(exist_ok=True)
         (work / "header.spice").write_text(seeded(text, k))
@@ -322,8 +321,12 @@ def measure(folder, header, netlist, root, pdk):
         levels = records.read_wrdata(work / "instance_trim")
         if levels.scale != "codes":
             raise MismatchError(f"{levels.path}: the scale is {levels.scale!r}, not codes")
-        trims.append(records.require(levels, "codes", "ifd"))
-        probes.append(records.require(records.read_wrdata(work / "instance_if"), "start", "slope", "common"))
+        return (records.require(levels, "codes", "ifd"),
+                records.require(records.read_wrdata(work / "instance_if"), "start", "slope", "common"))
+
+    solved_runs = runs.share(INSTANCES, solve, folder / "instances")
+    trims = [trim for trim, _ in solved_runs]
+    probes = [probe for _, probe in solved_runs]
 
     codes = trims[0][0]
     if any(list(other) != list(codes) for other, _ in trims):

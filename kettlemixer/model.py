@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from kettlemixer import compression, decks, intermod, loop, records, spectrum
-from kettlemixer.post import BenchError, available_dbm, emit, gain_db, level_records
+from kettlemixer.post import BenchError, emit, gain_db, level_gains, two_tone_results
 
 BENCHES = decks.ROOT / "benches" / "model"
 RF = 900e6
@@ -41,27 +41,6 @@ def transconductance(path):
     return abs(current_tone) / abs(port_tone)
 
 
-def two_tone_results(path, tones, record, starts, prefix=""):
-    """Intermodulation at each level of a two-tone run, checked against its single-tone floor."""
-    two = records.read_wrdata(os.path.join(path, prefix + "two_tone"))
-    single = records.read_wrdata(os.path.join(path, prefix + "single_tone"))
-    two_time, two_if, envelope = records.require(two, "time", "ifd", "level")
-    single_time, single_if, single_envelope = records.require(single, "time", "ifd", "level")
-    results = []
-    for start in starts:
-        level = available_dbm(two_time, envelope, start, record)
-        if abs(available_dbm(single_time, single_envelope, start, record) - level) > 0.01:
-            raise BenchError(f"the single-tone run is not at the two-tone level at {start * 1e9:.1f} ns")
-        result = intermod.measure((two_time, two_if), (single_time, single_if), start, level, tones, record)
-        print(f"{'model' if prefix else 'transistor'} two-tone: {level:.2f} dBm a tone, fundamental {result.fundamental_db:.2f} dBV, "
-              f"IM3 {result.im3_db:.2f} dBV, single-tone floor {result.floor_db:.2f} dBV")
-        if not result.above_floor:
-            raise BenchError(f"at {level:.2f} dBm the IM3 stands only {result.im3_db - result.floor_db:.1f} dB "
-                             f"above the single-tone floor, under {intermod.FLOOR_MARGIN:g} dB")
-        results.append(result)
-    return results
-
-
 def third_order(result, impedance, tones):
     """Coefficient c3 of i = gc (v - c3 v^3) that gives the measured IM3 through the IF impedance.
 
@@ -83,12 +62,7 @@ def card(name, values):
 
 def model_gain(path):
     """Gain at -40 dBm and P1dB of the model over the conversion bench's five levels."""
-    data = records.read_wrdata(os.path.join(path, "model_conversion"))
-    time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
-    levels, gains = [], []
-    for start, level in level_records(time, envelope):
-        levels.append(level)
-        gains.append(gain_db(time, port, output, start))
+    levels, gains = level_gains(path, "model_conversion")
     return gains[0], compression.input_p1db(levels, gains)
 
 
@@ -104,7 +78,7 @@ def main():
 
     gc = transconductance(folder)
     found = loop.parameters(folder)
-    fit = two_tone_results(folder, FIT_TONES, FIT_RECORD, FIT_STARTS)
+    fit = two_tone_results(folder, FIT_STARTS, FIT_TONES, FIT_RECORD)
     fit_slope = intermod.im3_slope(*fit)
     print(f"transistor two-tone at 900 and 915 MHz: IIP3 {fit[0].iip3_dbm:.2f} and {fit[1].iip3_dbm:.2f} dBm, "
           f"IM3 slope {fit_slope:.3f}")
@@ -135,7 +109,7 @@ def main():
     for name in ("model_conversion", "model_two_tone"):
         decks.run(decks.compose(BENCHES / f"{name}.sp", folder, model_includes, {"vdd": vdd}))
     model_small, model_p1db = model_gain(folder)
-    results = two_tone_results(folder, intermod.TONES, intermod.RECORD, MODEL_STARTS, "model_")
+    results = two_tone_results(folder, MODEL_STARTS, prefix="model_")
     highest = max(result.level_dbm for result in results + fit)
     if highest > model_p1db.value - COMPRESSION_MARGIN:
         raise BenchError(f"the two-tone level {highest:.2f} dBm is within {COMPRESSION_MARGIN:g} dB "

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kettlemixer import intermod, model, post, records, sparams  # noqa: E402
+from kettlemixer import model, post, records, sparams  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -19,12 +19,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 def conversion_curves(run):
     curves = {}
     for corner in CORNERS:
-        data = records.read_wrdata(os.path.join(run, "spec", "conversion", corner, "conversion"))
-        time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
-        levels, gains = [], []
-        for start, level in post.level_records(time, envelope):
-            levels.append(level)
-            gains.append(post.gain_db(time, port, output, start))
+        levels, gains = post.level_gains(os.path.join(run, "spec", "conversion", corner), "conversion")
         curves[corner] = (np.array(levels), np.array(gains))
     return curves
 
@@ -44,8 +39,8 @@ def intermod_points(run):
     points = {}
     for corner in CORNERS:
         folder = os.path.join(run, "spec", "model", corner)
-        fit = model.two_tone_results(folder, model.FIT_TONES, model.FIT_RECORD, model.FIT_STARTS)
-        fitted = model.two_tone_results(folder, intermod.TONES, intermod.RECORD, model.MODEL_STARTS, "model_")
+        fit = post.two_tone_results(folder, model.FIT_STARTS, model.FIT_TONES, model.FIT_RECORD)
+        fitted = post.two_tone_results(folder, model.MODEL_STARTS, prefix="model_")
         points[corner] = (fit, fitted)
     return points
 
@@ -65,7 +60,8 @@ def save_intermod(points, path):
     axis.set_xlabel("available power a tone (dBm)")
     axis.set_ylabel("IF tone (dBV)")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, title="lines: model, marks: extracted core", title_fontsize=7)
+    axis.legend(fontsize=7, title="lines: model, 900 and 905 MHz; marks: extracted core, 900 and 915 MHz",
+              title_fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -68,15 +68,21 @@ def level_records(time, envelope):
     return found
 
 
-def conversion(path):
-    data = records.read_wrdata(os.path.join(path, "conversion"))
+def level_gains(path, name):
+    """Available power and gain of each level of a run of the conversion bench's stimulus."""
+    data = records.read_wrdata(os.path.join(path, name))
     time, port, output, envelope = records.require(data, "time", "rf", "ifd", "level")
-
     levels, gains = [], []
     for start, level in level_records(time, envelope):
         levels.append(level)
         gains.append(gain_db(time, port, output, start))
-        print(f"level {level:.2f} dBm: gain {gains[-1]:.3f} dB")
+    return levels, gains
+
+
+def conversion(path):
+    levels, gains = level_gains(path, "conversion")
+    for level, gain in zip(levels, gains):
+        print(f"level {level:.2f} dBm: gain {gain:.3f} dB")
 
     point = compression.input_p1db(levels, gains)
     emit("cg_db", point.small_signal_gain)
@@ -208,25 +214,30 @@ def startup(path):
 TWO_TONE_STARTS = (240e-9, 500e-9)
 
 
-def two_tone(path):
-    two = records.read_wrdata(os.path.join(path, "two_tone"))
-    single = records.read_wrdata(os.path.join(path, "single_tone"))
+def two_tone_results(path, starts, tones=intermod.TONES, record=intermod.RECORD, prefix=""):
+    """Intermodulation at each level of a two-tone run, checked against its single-tone floor."""
+    two = records.read_wrdata(os.path.join(path, prefix + "two_tone"))
+    single = records.read_wrdata(os.path.join(path, prefix + "single_tone"))
     two_time, two_if, envelope = records.require(two, "time", "ifd", "level")
     single_time, single_if, single_envelope = records.require(single, "time", "ifd", "level")
 
     results = []
-    for start in TWO_TONE_STARTS:
-        level = available_dbm(two_time, envelope, start, intermod.RECORD)
-        if abs(available_dbm(single_time, single_envelope, start, intermod.RECORD) - level) > 0.01:
+    for start in starts:
+        level = available_dbm(two_time, envelope, start, record)
+        if abs(available_dbm(single_time, single_envelope, start, record) - level) > 0.01:
             raise BenchError(f"the single-tone run is not at the two-tone level at {start * 1e9:.1f} ns")
-        result = intermod.measure((two_time, two_if), (single_time, single_if), start, level)
-        print(f"level {level:.2f} dBm a tone: fundamental {result.fundamental_db:.2f} dBV, "
+        result = intermod.measure((two_time, two_if), (single_time, single_if), start, level, tones, record)
+        print(f"{prefix.replace('_', ' ')}two-tone at {level:.2f} dBm a tone: fundamental {result.fundamental_db:.2f} dBV, "
               f"IM3 {result.im3_db:.2f} dBV, single-tone floor {result.floor_db:.2f} dBV")
         if not result.above_floor:
             raise BenchError(f"at {level:.2f} dBm the IM3 stands only {result.im3_db - result.floor_db:.1f} dB "
                              f"above the single-tone floor, under {intermod.FLOOR_MARGIN:g} dB")
         results.append(result)
+    return results
 
+
+def two_tone(path):
+    results = two_tone_results(path, TWO_TONE_STARTS)
     for index, result in enumerate(results, start=1):
         emit(f"iip3_dbm_{index}", result.iip3_dbm)
     emit("im3_slope", intermod.im3_slope(*results))

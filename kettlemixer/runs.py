@@ -1,5 +1,6 @@
 """Decks that the calibration bench writes itself, run through the project's deck runner."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kettlemixer import decks
@@ -28,3 +29,24 @@ def run(folder, name, text):
     log = decks.run(deck)
     check_log(log)
     return log
+
+
+WORKERS = 4                        # ngspice processes side by side, one thread each
+
+
+def share(count, task, folder, workers=WORKERS):
+    """task(index, folder) for every index below count, over a fixed number of workers.
+
+    Each worker runs its share of the indices one after another in a folder of its own,
+    and the results come back in index order. The first error stops the bench.
+    """
+    folders = [Path(folder) / f"worker_{worker}" for worker in range(workers)]
+    for path in folders:
+        path.mkdir(parents=True, exist_ok=True)
+
+    def work(worker):
+        return [(index, task(index, folders[worker])) for index in range(worker, count, workers)]
+
+    with ThreadPoolExecutor(workers) as pool:
+        shares = list(pool.map(work, range(workers)))
+    return [result for _, result in sorted((item for part in shares for item in part), key=lambda item: item[0])]
