@@ -89,6 +89,19 @@ def spreads(instances):
     )
 
 
+def common_scale(instances):
+    """Sigma of each instance's mean step, and the unit sigma in steps once that step is divided out.
+
+    The groups of one instance share its bias and loads, so a common scale moves them together
+    and inflates the unit sigma pooled from the raw weights. These figures separate the two.
+    """
+    weights = np.array([instance.weights for instance in instances])
+    steps = weights.sum(axis=1) / FULL_SCALE
+    normalised = weights / steps[:, None]
+    variances = normalised.var(axis=0, ddof=1) / 2.0 ** np.arange(BITS)
+    return float(steps.std(ddof=1)), float(math.sqrt(variances.mean()))
+
+
 # DRAWS
 
 @dataclass
@@ -338,6 +351,9 @@ def calibrate(settings):
     print(f"comparator offset: mean {found.comparator_mean * 1e3:+.3f} mV, sigma {found.comparator_sigma * 1e3:.3f} mV")
     print("group weights: " + ", ".join(f"{value * 1e3:.4f}" for value in found.weight_means) + " mV, bit 0 first")
     print(f"unit sigma: {found.unit_sigma * 1e6:.2f} uV, {found.unit_sigma / found.weight_means[0] * 100:.2f}% of bit 0")
+    step_sigma, unit_steps = common_scale(instances)
+    print(f"common scale: step sigma {step_sigma * 1e6:.2f} uV over the instances, "
+          f"unit sigma {unit_steps * 100:.2f}% of a step with each instance's step divided out")
 
     # MODEL DRAWS
     fitted = loop_parameters(folder, includes)

@@ -225,3 +225,11 @@ def test_record_of_the_draw_covers_a_full_budget_search():
     sixteenth = 655e-9 + 15 * 50e-9
     assert calibration.STOP == pytest.approx(sixteenth + calibration.SETTLE + post.RECORD)
     assert calibration.SAVED_FROM < calibration.MUTED_START
+
+
+def test_common_scale_is_taken_out_of_the_unit_sigma():
+    # One instance 3% above the other in every group: all of the spread is in the step
+    found = calibration.common_scale([instance(weights=BINARY), instance(weights=[1.03 * weight for weight in BINARY])])
+    assert found[0] == pytest.approx(math.sqrt(2) * 0.015 * 1.4e-3)
+    assert found[1] == pytest.approx(0, abs=1e-12)
+    assert calibration.spreads([instance(weights=BINARY), instance(weights=[1.03 * w for w in BINARY])]).unit_sigma > 0

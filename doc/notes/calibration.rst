@@ -1,0 +1,144 @@
+Offset calibration bench
+========================
+
+The ``calibration`` bench judges the start-up trim over many more mismatch
+draws than a transistor run can afford. It measures the spreads of the
+mixer on 16 mismatched transistor instances, then runs the Verilog-A model
+with the SAR through ``d_cosim`` on 200 seeded draws from those spreads.
+signoff runs it once per corner and sample (``kettlemixer/calibration.py``).
+
+Measured instances
+------------------
+
+One ngspice run holds 16 instances of ``mixer`` (extracted core, comparator,
+mute, match and coils), each with its own supply resistor, reference
+current, RF and LO terminations, IF load and comparator clock buffer. The
+trim code and the mute come from one set of kit cells, because at DC they
+load only gates. The kit draws mismatch in netlist order, so every figure
+of an instance comes from this one run.
+
+The run first solves code 32, each bit toggled, 0 and 32 again, as the
+``trim`` deck does, and ``kettlemixer/trim.py`` turns each instance's levels
+into its balance offset and six group weights. The code sources are
+altered between operating points and the circuit is never reparsed, so the
+repeat at code 32 must agree to 1 uV. Each comparator's offset is then
+found at the core's common mode as in the ``comparator`` bench: a
+differential current injected at each IF moves its pins, and all 16
+instances halve their own interval on each of 12 trials of 40 ns, so the
+flip point is known to 10 uV. A trial that leaves ``comp`` at no held logic
+level, an offset at the end of the +/-20 mV span, or pins more than one
+interval from the flip point fails the bench.
+
+Model draws
+-----------
+
+Each draw takes a balance offset and a comparator offset from normal
+distributions with the means and sample sigmas of the 16 instances. The
+group weights are drawn as ``w_j = mean_j + N(0, sqrt(2^j) * sigma_u)``,
+with the unit sigma ``sigma_u`` pooled from the groups' variances over
+``2^j``. The generator is seeded from the sample's seed and the corner name.
+
+The gain, IF resistance and capacitance, common mode, mute depth and LO
+ripple come from the transistor loop deck (``benches/loop.sp``) at the same
+corner and seed. ``c3`` is 0, as the tone is at -40 dBm. Volts at the IF are
+turned into the model's differential currents through ``r_if`` in parallel
+with the 2 kohm load, so the model's DC offset and weights equal the
+measured ones. The muted record of every draw is checked against its drawn
+offset to 20 uV.
+
+A draw is one ngspice process, because Icarus runs once per process. It
+has the clock, reset, tone, LO and IF load of the ``startup`` bench, and the
+bridges drive the model's pins through 200 ohm into a few femtofarads, as
+no kit cells are loaded. The transient runs to 1447 ns, which is the 16th
+clock edge after the release, plus 20 ns of settling and one 22.2 ns
+record, so every search within the budget is measured. A draw in which
+``done`` never rises fails the bench.
+
+=======================  ===================================================
+figure                   definition
+=======================  ===================================================
+``residual_offset_mv``   largest IF DC magnitude over one record after
+                         ``done``, over the 200 draws
+``cycles``               longest count of rising clock edges from the
+                         release of ``rst_n`` to ``done``
+``offset_before_mv``     largest IF DC magnitude at code 32 with the mute on,
+                         over one record before the release
+``lsb_mv``               mean over the draws of the span of the six weights
+                         over 63
+=======================  ===================================================
+
+Time step of the draws
+----------------------
+
+The 1755 MHz product at the IF sets the step. One draw, taken from the
+spreads of a first 16-instance run at tt with preliminary loop values
+(gc 12 mS, r_if 900 ohm), gave these residuals against the maximum step,
+and we use 20 ps. Two more draws moved by under 1 uV from 5 ps to 20 ps.
+
+==========  ==============  ===========
+max step    residual        CPU
+==========  ==============  ===========
+5 ps        +1.98703 mV     8.5 s
+10 ps       +1.98714 mV     4.3 s
+20 ps       +1.98782 mV     2.7 s
+30 ps       +1.98101 mV     1.8 s
+50 ps       +1.93024 mV     1.1 s
+==========  ==============  ===========
+
+Cost of the 16 instances
+------------------------
+
+ngspice gives every kit transistor its own copy of the model's 48 size
+bins, and it finds a transistor's bin by walking the whole model list. The
+time to read the deck therefore grows with the square of the transistor
+count, and the extracted core holds 348 transistors against 112 in the
+schematic. We read decks of 2 to 16 instances at tt.
+
+==========  ============  =============
+instances   read (s)      memory (GB)
+==========  ============  =============
+2           9             0.8
+4           42            1.6
+8           201           3.1
+16          882           4.7 to 6.1
+==========  ============  =============
+
+The whole run with 16 instances took 1,810 s to 1,911 s of CPU: 882 s to
+read the deck, about 30 s for each of the 11 operating points (each one
+needs gmin stepping) and about 40 s for each 40 ns trial. A DC sweep that
+stepped the codes from one point to the next gave wrong levels at all but
+the last point, so the codes stay as separate operating points. With the
+loop deck (34 s) and the draws (2.6 s each), a sample takes about 2,500 s
+of CPU against the 300 s planned.
+
+Spread of the group weights
+---------------------------
+
+Over 16 instances the six groups spread by the same 4% of their weight,
+from bit 0 to bit 5. The groups of one instance share its bias mirror and
+loads, so a common scale moves all six together, and the variance does not
+grow as ``2^j``. Pooled from the raw weights, the unit sigma is 166 uV
+(13% of bit 0) at tt, sample 1. With each instance's own step divided out,
+it is 1.2% of a step (about 15 uV), and the step itself has a sigma of
+51 uV. The largest major-carry error among the 16 instances is 0.18 step,
+as the ``trim`` rows find, while draws at 166 uV give the mid-scale carry a
+sigma of about one step. The figures below use the pooled unit sigma, which
+overstates the DAC's nonlinearity, so the residual is pessimistic. The bench
+prints both unit sigmas.
+
+Results
+-------
+
+``signoff sim signoff/mixer.toml calibration --corner tt --samples 2``
+
+=====================  =========  =========
+figure                 sample 1   sample 2
+=====================  =========  =========
+residual_offset_mv     3.461      3.832
+cycles                 10         10
+offset_before_mv       17.50      12.79
+lsb_mv                 1.263      1.288
+offset sigma (mV)      6.459      3.930
+comparator sigma (mV)  0.933      0.926
+unit sigma (uV)        165.7      160.1
+=====================  =========  =========
