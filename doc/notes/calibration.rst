@@ -10,24 +10,25 @@ signoff runs it once per corner and sample (``kettlemixer/calibration.py``).
 Measured instances
 ------------------
 
-One ngspice run holds 16 instances of ``mixer`` (extracted core, comparator,
-mute, match and coils), each with its own supply resistor, reference
-current, RF and LO terminations, IF load and comparator clock buffer. The
-trim code and the mute come from one set of kit cells, because at DC they
-load only gates. The kit draws mismatch in netlist order, so every figure
-of an instance comes from this one run.
+Each of the 16 mixer instances (extracted core, comparator, mute, match
+and coils) is a short ngspice run of its own on the sample's header, with
+the mismatch seed moved on by 1,000 for every instance after the first, so
+the 16 runs are 16 draws at the sample's corner. A run solves code 32, each
+bit toggled, 0 and 32 again, as the ``trim`` deck does, and
+``kettlemixer/trim.py`` turns the levels into the instance's balance offset
+and six group weights. The code sources are altered between operating
+points and the circuit is never reparsed, so the repeat at code 32 must
+agree to 1 uV. Two more operating points, with and without a 10 uA probe
+current, give the IF common mode and differential resistance.
 
-The run first solves code 32, each bit toggled, 0 and 32 again, as the
-``trim`` deck does, and ``kettlemixer/trim.py`` turns each instance's levels
-into its balance offset and six group weights. The code sources are
-altered between operating points and the circuit is never reparsed, so the
-repeat at code 32 must agree to 1 uV. Each comparator's offset is then
-found at the core's common mode as in the ``comparator`` bench: a
-differential current injected at each IF moves its pins, and all 16
-instances halve their own interval on each of 12 trials of 40 ns, so the
-flip point is known to 10 uV. A trial that leaves ``comp`` at no held logic
-level, an offset at the end of the +/-20 mV span, or pins more than one
-interval from the flip point fails the bench.
+The 16 comparators share one small deck on the sample's own seed. Each is
+fed from the mean IF common mode of the 16 mixers through half of their
+mean IF resistance a side, with the 1 pF load across, and all 16 halve
+their own interval on each of 12 trials of 40 ns, so the flip point is
+known to 10 uV. A trial that leaves ``comp`` at no held logic level, an
+offset at the end of the +/-20 mV span, or pins more than one interval
+from the flip point fails the bench. The instance runs and the draws run
+on four workers side by side, each in a folder of its own.
 
 Model draws
 -----------
@@ -73,7 +74,7 @@ Time step of the draws
 The 1755 MHz product at the IF sets the step. One draw, taken from the
 spreads of a first 16-instance run at tt with preliminary loop values
 (gc 12 mS, r_if 900 ohm), gave these residuals against the maximum step,
-and we use 20 ps. Two more draws moved by under 1 uV from 5 ps to 20 ps.
+and first used 20 ps. Two more draws moved by under 1 uV from 5 ps to 20 ps.
 
 ==========  ==============  ===========
 max step    residual        CPU
@@ -87,6 +88,9 @@ max step    residual        CPU
 
 Cost of the 16 instances
 ------------------------
+
+The first version of the bench put the 16 instances in one deck, as the
+architecture describes, with the comparator search inside it.
 
 ngspice gives every kit transistor its own copy of the model's 48 size
 bins, and it finds a transistor's bin by walking the whole model list. The
@@ -111,6 +115,14 @@ the last point, so the codes stay as separate operating points. With the
 loop deck (34 s) and the draws (2.6 s each), a sample takes about 2,500 s
 of CPU against the 300 s planned.
 
+The instances are therefore separate runs, and the comparators are
+searched in a deck of their own. With the final loop values, a draw of the
+tt sample's worst residual gave 3.4614 mV at a 20 ps step, 3.4346 mV at
+50 ps and 3.4613 mV at 100 ps, so the draws now use 100 ps (0.7 s each).
+The step moves a residual by tens of microvolts as the LO ripple's phase at
+each decision moves. In the release run a sample took 68 s to 115 s of CPU
+for its instances and about 140 s for its 200 draws.
+
 Spread of the group weights
 ---------------------------
 
@@ -129,16 +141,6 @@ prints both unit sigmas.
 Results
 -------
 
-``signoff sim signoff/mixer.toml calibration --corner tt --samples 2``
-
-=====================  =========  =========
-figure                 sample 1   sample 2
-=====================  =========  =========
-residual_offset_mv     3.461      3.832
-cycles                 10         10
-offset_before_mv       17.50      12.79
-lsb_mv                 1.263      1.288
-offset sigma (mV)      6.459      3.930
-comparator sigma (mV)  0.933      0.926
-unit sigma (uV)        165.7      160.1
-=====================  =========  =========
+The datasheet holds the figures of the release run for every corner and
+sample, and a histogram of the offsets before and after the search over
+all 1,200 draws.

@@ -17,15 +17,21 @@ kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130
 
 ## Results
 
-The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layout/mixer_core.py`, is DRC-clean in Magic and KLayout and matches its schematic in netgen. Every transistor figure below is simulated with the extracted core (capacitance only) and the off-core blocks (match, coils, mute, comparator) as schematic, by the `signoff run` of both configurations in `make signoff` at commit 109ef18 on 2026-12-25. The model rows are not built. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layout/mixer_core.py`, is DRC-clean in Magic and KLayout and matches its schematic in netgen. Every transistor figure below is simulated with the extracted core (capacitance only) and the off-core blocks (match, coils, mute, comparator) as schematic. The model figures come from the Verilog-A model fitted on the extracted core at the same corner. All come from the release run, `signoff run --release` on both configurations at commit aeacc3b on 2026-12-25, unless a row names another run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | figure | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
 | conversion gain | at least 8 dB | 11.97 dB | ff_hot | extracted core | met |
 | conversion gain, core's own configuration | at least 8 dB | 11.97 dB | ff_hot | extracted core | met |
 | input P1dB | at least -21 dBm | -14.7 dBm | ss_cold | extracted core | met |
+| IIP3 | at least -10 dBm | -4.86 dBm | ss_cold | model | met |
+| IIP3 at tt (stretch) | at least -6 dBm | -4.79 dBm | tt | model | met |
 | S11 at 900 MHz | at most -10 dB | -12.9 dB | ss_cold | extracted core | met |
 | power | at most 8 mW | 4.91 mW | tt | extracted core | met |
+| model gain error | within 1 dB | -0.08 dB | ff_hot | model against a fresh transistor run | met |
+| residual offset over 200 draws, 2 samples a corner | at most 8 mV | 5.30 mV | ff_hot | model with the RTL | met |
+| search over the same draws | at most 16 cycles | 10 | all | model with the RTL | met |
+| offset before calibration, balance estimate (stretch) | | 20.9 mV | ss_cold | model draws from transistor spreads | recorded |
 | comparator offset sigma, 30 draws | at most 2 mV | 1.09 mV | ff_hot | extracted core in the bench | met |
 | gain after start-up calibration, 2 draws | at least 8 dB | 11.95 dB | ff_hot | extracted core with the RTL | met |
 | offset after start-up calibration, 2 draws | within 8 mV | 1.82 mV | tt | extracted core with the RTL | met (project row) |
@@ -37,34 +43,34 @@ The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layo
 | conversion gain, P1dB and S11, ss at 85 C and 1.62 V | at least 8 dB, -21 dBm, at most -10 dB | 10.70 dB, -15.4 dBm, -12.3 dB | crossing | extracted core | met (project rows) |
 | conversion gain, ff at 85 C and 1.62 V | at least 8 dB | 11.79 dB | crossing | extracted core | met (project row) |
 | SSB noise figure (an upper-bound estimate from .noise, stretch) | at most 12 dB | 13.5 dB | ss_cold | extracted core | missed (stretch, gates nothing) |
-| IIP3 of a 900 and 905 MHz two-tone (`make two_tone`, outside CI) | | -4.95 dBm | ss_cold | extracted core | recorded |
-| IIP3 (model) | at least -10 dBm | | | model | not built |
-| IIP3 at tt (model, stretch) | at least -6 dBm | | | model | not built |
-| model gain error | within 1 dB | | | model | not built |
-| residual offset over 200 draws | at most 8 mV | | | model with the RTL | not built |
-| search over 200 draws | at most 16 cycles | | | model with the RTL | not built |
-| logic bench, reset test | | | | RTL | not built |
+| IIP3 of a 900 and 905 MHz two-tone (`make two_tone` at commit 109ef18, outside CI) | | -4.95 dBm | ss_cold | extracted core | recorded |
+| SAR testbench | no failure | 0 | | RTL | met |
+| outputs unknown after reset in Icarus | none | 0 | | RTL | met |
 | setup slack of the routed SAR, 5% derate | at least 0 ns | 2.39 ns | slow | stock OpenROAD flow | met |
 | hold slack of the routed SAR, 5% derate | at least 0 ns | 0.21 ns | fast | stock OpenROAD flow | met |
 | violations after detailed routing | none | 0 | | stock OpenROAD flow | met |
 
-The three rows of the routed SAR come from `signoff sim signoff/mixer.toml flow --corner tt`, which runs the kit's ss and ff standard-cell views at -40 C (`doc/notes/trim_sar.rst`).
+The release run of `signoff/mixer_core.toml` ended in SIGNOFF PASS and that of `signoff/mixer.toml` in SIGNOFF PASS as well. `signoff/pending` is empty. The noise estimate is a stretch row: it gates nothing, and it is printed as missed in every run.
 
-`signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS, and `signoff run signoff/mixer.toml` in SIGNOFF OPEN, with every open row in `signoff/pending` with its reason, which CI prints. The datasheet is in `doc/datasheet.rst`, the crossings of the ranges in `doc/crossings.rst` and the design review table in `doc/design_review.rst`.
+Four planted faults are caught in every run: a match coil given in pF (`match_coil_unit`, caught by `s11`), a comparator with one input unit missing (`comparator_unit_missing`, caught by the model's `residual_offset`), one load bar of each side left floating in the layout (`load_bar_via`, caught by LVS) and the SAR's decision sense inverted (`decision_sense`, caught by the `rtl` bench).
+
+The datasheet is in `doc/datasheet.rst`, the crossings of the ranges in `doc/crossings.rst`, the model's equations and fit in `doc/notes/model.rst` and the design review table in `doc/design_review.rst`.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout (which `signoff` runs on the drawn core), GNU make and Python 3 with the packages of `requirements.txt` (gdstk draws the layout). The `flow` bench needs OpenROAD-flow-scripts at `$FLOW_HOME`, with its Yosys and OpenROAD, and the kit at `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, OpenVAF (which compiles the Verilog-A model), Icarus Verilog 13, Magic, netgen and KLayout (which `signoff` runs on the drawn core), GNU make and Python 3 with the packages of `requirements.txt` (gdstk draws the layout, matplotlib the datasheet's plots). The `flow` bench needs OpenROAD-flow-scripts at `$FLOW_HOME`, with its Yosys and OpenROAD, and the kit at `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine:
 
 - `make run` builds the RTL for d_cosim and the core's layout, and runs the whole mixer with the SAR logic and the extracted core at tt on two mismatch draws (the `startup` bench), printing the offsets before and after the trim.
 - `make flow` runs the SAR through the stock OpenROAD flow in `build/flow` and prints the worst slack and the routing violations, as the `flow` bench does.
-- `make check` runs the tests (pytest).
+- `make check` runs the tests (pytest) and the SAR's testbench and reset test in Icarus (`make rtl-test`).
+- `make model` compiles `model/mixer.va` into `build/model/mixer.osdi` with OpenVAF.
+- `.venv/bin/python -m kettlemixer.plots build/signoff/mixer` writes the datasheet's plots from the records of a sign-off run of `signoff/mixer.toml`.
 - `make layout` draws the core into `build/layout/mixer_core.gds`.
 - `make two_tone` runs the 900 and 905 MHz two-tone on the extracted core at each corner (about 20 minutes a corner), and `make crossings` runs each block's shortest bench at four crossings of the ranges. Neither is part of CI.
 
-The test command that CI calls is `make ci`. It builds everything from source (the RTL, the DAC netlist and the core's layout), runs the tests, runs `signoff run` on every configuration in `signoff/` side by side and prints `signoff/pending`. It fails on `SIGNOFF FAIL`. `.ci/run` installs the Python packages of `requirements.txt` into `.venv` in the clone and then calls it.
+The test command that CI calls is `make ci`. It builds everything from source (the RTL, the DAC netlist, the Verilog-A model and the core's layout), runs the tests, runs `signoff run` on every configuration in `signoff/` side by side and prints `signoff/pending`. It fails on `SIGNOFF FAIL`. `.ci/run` installs the Python packages of `requirements.txt` into `.venv` in the clone and then calls it.
 
 ## CI time
 
@@ -80,8 +86,11 @@ The test command that CI calls is `make ci`. It builds everything from source (t
 | comparator | 20 s | 15 s |
 | startup | 301 s | 420 s |
 | flow | 82 s | 300 s |
+| rtl | 1 s | 20 s |
+| model | 238 s | 240 s |
+| calibration, one sample | 240 s to 290 s | 300 s |
 
-The flow bench's row was measured the same way on a later commit, with 81 s of wall time on one thread.
+The flow, rtl and model rows were measured the same way on later commits (the flow with 81 s of wall time on one thread). The calibration row is the CPU of one sample in the release run (instances, loop deck and 200 draws), before its instances and draws were spread over four workers.
 
 The extracted core has one device a finger (the tail alone has 108), so its transients take about three times as long as the schematic's. The transient decks use the KLU solver, which brought the start-up run at tt from 352 s to 301 s.
 
@@ -90,11 +99,12 @@ The extracted core has one device a finger (the tail alone has 108), so its tran
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `trim_dac.spice` is typed out by `trim_dac.py` |
-| `rtl/` | `trim_sar.sv` and its Icarus build for d_cosim |
+| `rtl/` | `trim_sar.sv`, its Icarus build for d_cosim, its testbench and reset test in `rtl/tb/` |
+| `model/` | `mixer.va`, the Verilog-A model compiled by OpenVAF |
 | `flow/` | the SAR's settings and constraints for the stock OpenROAD flow, and `flow.py`, which runs it and reads its reports |
 | `layout/` | `mixer_core.py`, the gdstk script that draws the core into `build/layout/` |
-| `benches/` | ngspice decks run by `signoff`, and the configuration fragments of `make two_tone` and `make crossings` |
-| `kettlemixer/` | Python: gm/ID tables, measurement code, bench post-processing, datasheet plots |
+| `benches/` | ngspice decks run by `signoff` (the model bench's own decks in `benches/model/`), and the configuration fragments of `make two_tone` and `make crossings` |
+| `kettlemixer/` | Python: gm/ID tables, measurement code, bench post-processing, the model and calibration benches, datasheet plots |
 | `sizing/` | gm/ID tables made by `kettlemixer/gmid.py` |
 | `signoff/` | the two sign-off configurations (`mixer.toml` for the whole mixer, `mixer_core.toml` for the drawn core), the locked limits and `pending` |
 | `tests/` | pytest tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
