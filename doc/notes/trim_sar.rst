@@ -78,6 +78,20 @@ taps, fill 41% of the core. The least setup slack is on the ``trim`` and
 ``mute`` outputs against their 5 ns budget, and the least hold slack is
 between the two synchroniser flops. One run takes 82 s of CPU time (81 s of wall time) on one thread.
 
+Not checked
+-----------
+
+- Synthesis maps ``comp_clk = ~clk & evaluate`` to a ``nor2b_1``, and
+  OpenSTA infers no clock-gating check for that cell. No report shows that
+  the enable changes only while the gate's output is held low. On the first
+  layout the margin was about 0.3 ns at the fast corner, estimated by hand
+  from the flow's reports, and it has not been checked on the final layout.
+- The kit's KLayout DRC deck fixes four threads, so it was not run on the
+  SAR's GDS. One run of Magic's full DRC on the final GDS showed no error,
+  and that check is not part of the bench.
+- The padding around ``conb_1`` that ``signoff help closing`` gives for
+  npc.2 is not applied, since no KLayout DRC run has shown the rule.
+
 Problems met
 ------------
 
