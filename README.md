@@ -76,7 +76,7 @@ The test command that CI calls is `make ci`. It builds everything from source (t
 
 `.ci/run` on a clean clone of main at commit 3c15975, run on 2026-12-25 with an empty HOME and an otherwise empty environment (`env -i` with PATH, PDK_ROOT and FLOW_HOME only), took 31 min 18 s of wall time on this machine's 8 cores and failed. Its `signoff run signoff/mixer.toml` gave SIGNOFF FAIL because both ff_hot samples of the `startup` bench stopped at 905 ns with "Timestep too small" on the branch of the mute's hold source, so the four start-up rows had no value at ff_hot. Every other item passed: the other 22 spec items (1,440 s), the three faults of `signoff/mixer.toml` (395 s) and SIGNOFF PASS on `signoff/mixer_core.toml`. An earlier version of the calibration bench ran from another work tree at the same time and took one core.
 
-The failing bench was then run again from the same clone with `signoff sim signoff/mixer.toml startup --corner ff_hot --samples 2`. With an empty HOME and the machine's environment it passed with the release run's figures (offset after calibration 1.32 and 0.61 mV). Under the same `env -i` as the CI run it also passed, but sample 1 gave 3.84 mV where the release run gave 1.32 mV, so the start-up transient of one mismatch draw depends on the environment it runs in. That dependence is not explained yet, and until it is, the CI run is not green. The wall time is also over the 30-minute ceiling, and the planted comparator fault (six calibration runs) and the start-up bench are where it goes.
+The failing bench was then run four more times from the same clone with `signoff sim signoff/mixer.toml startup --corner ff_hot --samples 2`, two at a time. Every run completed, and sample 2 gave 0.61 mV after calibration each time, but sample 1 gave 1.32 mV (the release run's figure) in two runs and 3.84 mV in the other two, one of which ran under the same `env -i` as the CI run and one with LANG set as well. So the start-up transient of one draw is not repeatable from run to run, and the CI failure is that nondeterminism reaching a time-step failure, not the environment. Its cause is not found (the Icarus shim of d_cosim is the first suspect, see `doc/notes/startup_repeatability.rst`), and until it is, CI is not green. The wall time is also over the 30-minute ceiling, and the planted comparator fault (six calibration runs) and the start-up bench are where it goes.
 
 CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
 
