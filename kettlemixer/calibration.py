@@ -14,7 +14,7 @@ import numpy as np
 from kettlemixer import decks, loop, mismatch, post, records, runs, spectrum
 
 MODEL = decks.ROOT / "build" / "model" / "mixer.osdi"
-IMAGE = decks.ROOT / "build" / "rtl" / "trim_sar.vvp"
+IMAGE = decks.ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
 
 DRAWS = 200
 BITS = 6
@@ -24,7 +24,7 @@ FULL_SCALE = 2 ** BITS - 1
 # The clock and reset are those of the startup bench. Done rises ten edges after the release,
 # and the transient runs long enough for a search of the full 16-cycle budget, so a slower
 # search is measured rather than cut off.
-RELEASE = 615e-9
+RELEASE = 515e-9
 PERIOD = 50e-9
 FIRST_EDGE = 5e-9
 BUDGET = 16
@@ -186,10 +186,24 @@ vreset reset 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {RELEASE * 1e9:g}n 0 {RELEASE *
 
 * SAR LOGIC
 * inputs [clk rst_n comp], outputs [trim5 .. trim0 mute done comp_clk]
+* As in the startup bench, the SAR runs under its d_cosim top, whose output prelude is gated
+* off until 1 ns (rtl/trim_sar_cosim.sv).
 abridge [clock reset comp] [clk_d rst_d comp_d] in_bridge
 .model in_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p
-asar [clk_d rst_d comp_d] [t5_d t4_d t3_d t2_d t1_d t0_d mute_d done_d cclk_d] sar
+asar [clk_d rst_d comp_d] [t5_c t4_c t3_c t2_c t1_c t0_c mute_c done_c cclk_c] sar
 .model sar d_cosim simulation="ivlng" sim_args=["{IMAGE}"] delay=300p
+venable enable 0 pwl(0 0 1n 0 1.001n {{vdd}})
+aenable [enable] [enable_d] in_bridge
+ag5 [t5_c enable_d] t5_d gate
+ag4 [t4_c enable_d] t4_d gate
+ag3 [t3_c enable_d] t3_d gate
+ag2 [t2_c enable_d] t2_d gate
+ag1 [t1_c enable_d] t1_d gate
+ag0 [t0_c enable_d] t0_d gate
+agm [mute_c enable_d] mute_d gate
+agd [done_c enable_d] done_d gate
+agk [cclk_c enable_d] cclk_d gate
+.model gate d_and rise_delay=1p fall_delay=1p
 adac [t5_d t4_d t3_d t2_d t1_d t0_d mute_d done_d cclk_d] [t5_b t4_b t3_b t2_b t1_b t0_b mute_b done_b cclk_b] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=150p t_fall=150p
 

@@ -1,6 +1,7 @@
 RTL_BUILD      := build/rtl
 RTL_SOURCES    := rtl/trim_sar.sv
-RTL_VVP        := $(RTL_BUILD)/trim_sar.vvp
+RTL_COSIM_TOP  := rtl/trim_sar_cosim.sv
+RTL_VVP        := $(RTL_BUILD)/trim_sar_cosim.vvp
 IVERILOG       ?= iverilog
 NGSPICE_LIBDIR ?= /usr/local/lib/ngspice
 RTL_COSIM_LIBS := $(addprefix $(NGSPICE_LIBDIR)/,ivlng.so ivlng.vpi libvvp.so)
@@ -10,9 +11,11 @@ RTL_COSIM_LIBS := $(addprefix $(NGSPICE_LIBDIR)/,ivlng.so ivlng.vpi libvvp.so)
 rtl: $(RTL_VVP) | $(RTL_COSIM_LIBS)
 
 # ICARUS IMAGE FOR D_COSIM
-$(RTL_VVP): $(RTL_SOURCES) rtl/rtl.mk
+# The SAR under its simulation-only top, whose output prelude works round
+# d_cosim's uninitialised record of the outputs (rtl/trim_sar_cosim.sv).
+$(RTL_VVP): $(RTL_SOURCES) $(RTL_COSIM_TOP) rtl/rtl.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s trim_sar -o $@ $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s trim_sar_cosim -o $@ $(RTL_SOURCES) $(RTL_COSIM_TOP)
 
 # RUNTIME LIBRARIES
 # These come with ngspice, so a missing one stops the build instead of

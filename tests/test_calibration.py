@@ -221,8 +221,8 @@ def test_main_exits_non_zero_without_its_environment(monkeypatch, capsys):
 
 
 def test_record_of_the_draw_covers_a_full_budget_search():
-    # The 16th rising edge after the release, then the settling and one record
-    sixteenth = 655e-9 + 15 * 50e-9
+    # The 16th rising edge after the release at 515 ns, then the settling and one record
+    sixteenth = 555e-9 + 15 * 50e-9
     assert calibration.STOP == pytest.approx(sixteenth + calibration.SETTLE + post.RECORD)
     assert calibration.SAVED_FROM < calibration.MUTED_START
 

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
-VVP = ROOT / "build" / "rtl" / "trim_sar.vvp"
+VVP = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
 RESULTS = "cosim_smoke.dat"
 
 CLOCK_PERIOD = 50e-9

@@ -30,5 +30,7 @@ Fix
   decoupling capacitor on ``vb_rf`` reduced to 0.3 pF.
 - Quad gate resistors 10 kohm.
 
-The bias then settles within about 500 ns of the supply ramp, and the
-``startup`` bench releases ``rst_n`` at 615 ns.
+The bias then settles within about 500 ns of the supply ramp. The
+``startup`` bench first released ``rst_n`` at 615 ns, and now at 515 ns,
+which the offset records of the release run at aeacc3b allow (see the
+bench's comment).

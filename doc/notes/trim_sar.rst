@@ -111,6 +111,16 @@ Reset at time zero was missed in co-simulation
     must start ``rst_n`` high and pull it low within the first nanosecond,
     after which the asynchronous reset acts at once.
 
+A first rise of an output was lost in co-simulation
+    ngspice's ``d_cosim`` compares each output change with a record that it
+    never initialises, so the first rise of ``trim4`` to ``trim0``,
+    ``done`` or ``comp_clk`` was dropped whenever stale memory held a high,
+    which made the start-up run depend on the run folder and the
+    environment. d_cosim now runs ``rtl/trim_sar_cosim.sv``, a
+    simulation-only top that steps every output through z, high and low in
+    its first 3 ps, and the decks gate that prelude off until 1 ns
+    (``doc/notes/startup_repeatability.rst``).
+
 The stock flow buffered the ports with a delay cell
     OpenROAD's ``buffer_ports`` picked ``clkdlybuf4s15_1`` for all 11 port
     buffers, which adds about 0.5 ns with a slow edge, and Magic's full DRC

@@ -29,7 +29,7 @@ abridge [clk_a rstn_a] [clk rst_n] in_bridge
 
 * SAR
 asar [clk rst_n comp] [trim5 trim4 trim3 trim2 trim1 trim0 mute done comp_clk] sar
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=300p
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"] delay=300p
 
 adac [trim5 trim4 trim3 trim2 trim1 trim0 mute done comp_clk comp]
 + [trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a mute_a done_a comp_clk_a comp_a] out_bridge

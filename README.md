@@ -103,7 +103,7 @@ The extracted core has one device a finger (the tail alone has 108), so its tran
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits; `trim_dac.spice` is typed out by `trim_dac.py` |
-| `rtl/` | `trim_sar.sv`, its Icarus build for d_cosim, its testbench and reset test in `rtl/tb/` |
+| `rtl/` | `trim_sar.sv`; `trim_sar_cosim.sv`, the simulation-only top that d_cosim runs (see `doc/notes/startup_repeatability.rst`); their Icarus build; the testbench and reset test in `rtl/tb/` |
 | `model/` | `mixer.va`, the Verilog-A model compiled by OpenVAF |
 | `flow/` | the SAR's settings and constraints for the stock OpenROAD flow, and `flow.py`, which runs it and reads its reports |
 | `layout/` | `mixer_core.py`, the gdstk script that draws the core into `build/layout/` |
