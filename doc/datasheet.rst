@@ -15,7 +15,7 @@ and every transistor figure below is simulated with its extracted layout
 (capacitance only) unless a column says otherwise. The match, the
 degeneration coils, the mute and the comparator stay schematic. Unless a
 line names another run, the figures come from the release run of
-2026-12-25 at commit aeacc3b, ``signoff run --release`` on
+2026-12-25 at commit 5fc39b6, ``signoff run --release`` on
 ``signoff/mixer.toml`` and ``signoff/mixer_core.toml``. They are
 simulations, not measurements. The plots are drawn by ``python -m
 kettlemixer.plots build/signoff/mixer`` from the records of that run.
@@ -120,7 +120,7 @@ Verilog-A model fitted at the same corner.
      - at most 8 (tt)
    * - comparator offset sigma (mV)
      -
-     - 1.00, 0.96, 1.09
+     - 1.00, 0.96, 1.08
      -
      - at most 2
    * - model gain error (dB)
@@ -239,17 +239,21 @@ Start-up calibration in transistors
 
 The ``startup`` bench runs the whole circuit with the SAR through d_cosim,
 a supply ramp and a -40 dBm RF tone throughout, on two mismatch draws a
-corner. Reset is released 10 ns after a clock edge at 615 ns.
+corner. Reset is released 10 ns after a clock edge at 515 ns. d_cosim runs
+the SAR under a simulation-only top, ``rtl/trim_sar_cosim.sv``, whose
+output prelude in the first 3 ps keeps d_cosim from dropping an output's
+first rise; the deck gates the prelude off until 1 ns
+(``doc/notes/startup_repeatability.rst``).
 
 =========================  ======================  ======================  ======================
 figure                     tt (draw 1, 2)          ss_cold (draw 1, 2)     ff_hot (draw 1, 2)
 =========================  ======================  ======================  ======================
 balance offset (mV)        6.10, 2.51              6.53, 2.14              5.54, 2.72
-offset before (mV)         5.51, 6.71              5.91, 7.21              5.04, 6.06
-offset after (mV)          1.82, 1.21              1.08, 0.49              1.32, 0.61
+offset before (mV)         5.50, 6.70              5.89, 7.19              5.03, 6.05
+offset after (mV)          0.53, 1.21              1.09, 0.49              1.32, 0.61
 cycles to ``done``         10, 10                  10, 10                  10, 10
-mute depth (dB)            46.4, 46.7              44.1, 44.5              49.0, 49.0
-gain after ``done`` (dB)   12.75, 12.85            12.57, 12.62            11.95, 12.04
+mute depth (dB)            46.4, 46.7              43.8, 44.2              49.1, 49.1
+gain after ``done`` (dB)   12.75, 12.85            12.56, 12.62            11.95, 12.04
 =========================  ======================  ======================  ======================
 
 The balance offset is an operating point at code 32 with the LO at balance,
@@ -257,7 +261,7 @@ solved before the transient on the same draw. The offset before
 calibration and the muted tone come from a coherent record 50 ns after the
 release, where the search still holds code 32 with the mute on and has not
 clocked the comparator. The two estimates of the untrimmed offset differ by
-0.5 to 5.1 mV, in either direction, so the balance offset is an estimate of
+0.5 to 5.0 mV, in either direction, so the balance offset is an estimate of
 the offset with the LO running and not a bound on it. The mute depth
 compares the muted tone with the tone after ``done``. Gain and offset after
 calibration come from a record 60 ns after ``done``.
@@ -286,7 +290,7 @@ the same sample. The offset before calibration is the balance estimate
 =========================================  ==================  ==================  ==================  ===============
 figure (200 draws a sample)                tt (sample 1, 2)    ss_cold (1, 2)      ff_hot (1, 2)       limit
 =========================================  ==================  ==================  ==================  ===============
-residual offset, worst (mV)                4.46, 3.43          3.55, 3.17          5.30, 5.24          at most 8
+residual offset, worst (mV)                4.47, 3.34          3.30, 3.10          5.30, 5.05          at most 8
 search, longest (cycles)                   10, 10              10, 10              10, 10              at most 16
 offset before, balance estimate (mV)       13.7, 19.3          13.4, 20.9          11.3, 18.7          (stretch)
 mean DAC step (mV)                         1.257, 1.265        1.200, 1.207        1.274, 1.280

@@ -144,3 +144,11 @@ Results
 The datasheet holds the figures of the release run for every corner and
 sample, and a histogram of the offsets before and after the search over
 all 1,200 draws.
+
+The draws run the SAR through d_cosim, which in the release run at aeacc3b
+could drop an output's first rise (``doc/notes/startup_repeatability.rst``).
+In the release run at 5fc39b6, with the fix and with the release of
+``rst_n`` moved from 615 ns to 515 ns, the worst residual of each sample
+moved by 0.005 mV to 0.25 mV (ss_cold sample 1: 3.55 mV to 3.30 mV), and the
+worst of all stayed at 5.30 mV (ff_hot). The two changes were made
+together, so the runs do not divide the shift between them.

@@ -17,7 +17,7 @@ kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130
 
 ## Results
 
-The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layout/mixer_core.py`, is DRC-clean in Magic and KLayout and matches its schematic in netgen. Every transistor figure below is simulated with the extracted core (capacitance only) and the off-core blocks (match, coils, mute, comparator) as schematic. The model figures come from the Verilog-A model fitted on the extracted core at the same corner. All come from the release run, `signoff run --release` on both configurations at commit aeacc3b on 2026-12-25, unless a row names another run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layout/mixer_core.py`, is DRC-clean in Magic and KLayout and matches its schematic in netgen. Every transistor figure below is simulated with the extracted core (capacitance only) and the off-core blocks (match, coils, mute, comparator) as schematic. The model figures come from the Verilog-A model fitted on the extracted core at the same corner. All come from the release run, `signoff run --release` on both configurations at commit 5fc39b6 on 2026-12-25, unless a row names another run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | figure | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
@@ -32,11 +32,11 @@ The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layo
 | residual offset over 200 draws, 2 samples a corner | at most 8 mV | 5.30 mV | ff_hot | model with the RTL | met |
 | search over the same draws | at most 16 cycles | 10 | all | model with the RTL | met |
 | offset before calibration, balance estimate (stretch) | | 20.9 mV | ss_cold | model draws from transistor spreads | recorded |
-| comparator offset sigma, 30 draws | at most 2 mV | 1.09 mV | ff_hot | extracted core in the bench | met |
+| comparator offset sigma, 30 draws | at most 2 mV | 1.08 mV | ff_hot | extracted core in the bench | met |
 | gain after start-up calibration, 2 draws | at least 8 dB | 11.95 dB | ff_hot | extracted core with the RTL | met |
-| offset after start-up calibration, 2 draws | within 8 mV | 1.82 mV | tt | extracted core with the RTL | met (project row) |
+| offset after start-up calibration, 2 draws | within 8 mV | 1.32 mV | ff_hot | extracted core with the RTL | met (project row) |
 | search length, 2 draws | at most 16 cycles | 10 | all | extracted core with the RTL | met (project row) |
-| mute depth of the IF tone, 2 draws | at least 30 dB | 44.1 dB | ss_cold | extracted core with the RTL | met (project row) |
+| mute depth of the IF tone, 2 draws | at least 30 dB | 43.8 dB | ss_cold | extracted core with the RTL | met (project row) |
 | DAC step, 30 draws | at most 1.5 mV | 1.44 mV | tt | extracted core | met (project row) |
 | DAC major-carry error, 30 draws | at most 0.5 step | 0.31 step | ss_cold | extracted core | met (project row) |
 | DAC range over the balance offset, 30 draws | at least 5 mV | 24.8 mV | ss_cold | extracted core | met (project row) |
@@ -50,7 +50,7 @@ The core (transconductor, quad, loads, tail bias and trim DAC) is drawn by `layo
 | hold slack of the routed SAR, 5% derate | at least 0 ns | 0.21 ns | fast | stock OpenROAD flow | met |
 | violations after detailed routing | none | 0 | | stock OpenROAD flow | met |
 
-The release run of `signoff/mixer_core.toml` ended in SIGNOFF PASS and that of `signoff/mixer.toml` in SIGNOFF PASS as well. `signoff/pending` is empty. The noise estimate is a stretch row: it gates nothing, and it is printed as missed in every run.
+The release run of `signoff/mixer_core.toml` ended in SIGNOFF PASS and that of `signoff/mixer.toml` in SIGNOFF PASS as well. `signoff/pending` is empty. An earlier release run at commit aeacc3b passed too. Between the two, the SAR's d_cosim runs were freed of dropped output edges (`doc/notes/startup_repeatability.rst`), the start-up release moved from 615 ns to 515 ns and the comparator search stopped after 10 halvings in place of 12, so the start-up, calibration and comparator figures moved; every other figure is the same in both runs. The noise estimate is a stretch row: it gates nothing, and it is printed as missed in every run.
 
 Four planted faults are caught in every run: a match coil given in pF (`match_coil_unit`, caught by `s11`), a comparator with one input unit missing (`comparator_unit_missing`, caught by the model's `residual_offset`), one load bar of each side left floating in the layout (`load_bar_via`, caught by LVS) and the SAR's decision sense inverted (`decision_sense`, caught by the `rtl` bench).
 
@@ -74,9 +74,9 @@ The test command that CI calls is `make ci`. It builds everything from source (t
 
 ## CI time
 
-`.ci/run` on a clean clone of main at commit 3c15975, run on 2026-12-25 with an empty HOME and an otherwise empty environment (`env -i` with PATH, PDK_ROOT and FLOW_HOME only), took 31 min 18 s of wall time on this machine's 8 cores and failed. Its `signoff run signoff/mixer.toml` gave SIGNOFF FAIL because both ff_hot samples of the `startup` bench stopped at 905 ns with "Timestep too small" on the branch of the mute's hold source, so the four start-up rows had no value at ff_hot. Every other item passed: the other 22 spec items (1,440 s), the three faults of `signoff/mixer.toml` (395 s) and SIGNOFF PASS on `signoff/mixer_core.toml`. An earlier version of the calibration bench ran from another work tree at the same time and took one core.
+`.ci/run` on a clean clone of main at commit 3c15975, run on 2026-12-25 with an empty HOME and an otherwise empty environment (`env -i` with PATH, PDK_ROOT and FLOW_HOME only), took 31 min 18 s of wall time on this machine's 8 cores and failed: both ff_hot samples of the `startup` bench stopped at 905 ns with "Timestep too small", and an earlier version of the calibration bench ran from another work tree at the same time and took one core. Reruns of that bench gave 1.32 mV or 3.84 mV after calibration for the same draw, depending on the run folder and the environment.
 
-The failing bench was then run four more times from the same clone with `signoff sim signoff/mixer.toml startup --corner ff_hot --samples 2`, two at a time. Every run completed, and sample 2 gave 0.61 mV after calibration each time, but sample 1 gave 1.32 mV (the release run's figure) in two runs and 3.84 mV in the other two, one of which ran under the same `env -i` as the CI run and one with LANG set as well. So the start-up transient of one draw is not repeatable from run to run, and the CI failure is that nondeterminism reaching a time-step failure, not the environment. Its cause is not found (the Icarus shim of d_cosim is the first suspect, see `doc/notes/startup_repeatability.rst`), and until it is, CI is not green. The wall time is also over the 30-minute ceiling, and the planted comparator fault (six calibration runs) and the start-up bench are where it goes.
+The cause was ngspice's d_cosim: it compares each output change of the SAR with a record that it never initialises, and dropped an output's first rise whenever stale memory held a high. Which memory that is depends on the process's earlier allocations, and so on the paths and the environment. The SAR now runs in d_cosim under a simulation-only top whose output prelude sets that record, and the decks gate the prelude off the pins; after the fix the same deck gave the same record to the last digit in the CI clone's folder, in three other folders under `env -i` and in the main work tree (`doc/notes/startup_repeatability.rst`). At the same commit, 5fc39b6, the start-up release moved from 615 ns to 515 ns, once the bias has settled, and the comparator search stops after 10 halvings in place of 12, which shortens the two benches that the plan names first. The release run at 5fc39b6 took 1,434 s for `signoff/mixer.toml` (spec 1,077 s, faults 354 s) beside 372 s for `signoff/mixer_core.toml`, the two side by side.
 
 CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
 
@@ -87,16 +87,16 @@ CPU time of one run of each bench at tt with the extracted core, measured with `
 | power | 37 s | 20 s |
 | noise | 21 s | 10 s |
 | trim | 7 s | 10 s |
-| comparator | 20 s | 15 s |
-| startup | 301 s | 420 s |
+| comparator | 18 s | 15 s |
+| startup | 280 s | 420 s |
 | flow | 82 s | 300 s |
 | rtl | 1 s | 20 s |
 | model | 238 s | 240 s |
 | calibration, one sample | 240 s to 290 s | 300 s |
 
-The flow, rtl and model rows were measured the same way on later commits (the flow with 81 s of wall time on one thread). The calibration row is the CPU of one sample in the release run (instances, loop deck and 200 draws), before its instances and draws were spread over four workers.
+The flow, rtl and model rows were measured the same way on later commits (the flow with 81 s of wall time on one thread), and the startup and comparator rows at 5fc39b6, after their shortening (301 s and 20 s before). The calibration row is the CPU of one sample in the release run (instances, loop deck and 200 draws), before its instances and draws were spread over four workers.
 
-The extracted core has one device a finger (the tail alone has 108), so its transients take about three times as long as the schematic's. The transient decks use the KLU solver, which brought the start-up run at tt from 352 s to 301 s.
+The extracted core has one device a finger (the tail alone has 108), so its transients take about three times as long as the schematic's. The transient decks use the KLU solver, which brought the start-up run at tt from 352 s to 301 s, before its release moved to 515 ns.
 
 ## Layout of the repository
 
