@@ -78,6 +78,8 @@ The test command that CI calls is `make ci`. It builds everything from source (t
 
 The cause was ngspice's d_cosim: it compares each output change of the SAR with a record that it never initialises, and dropped an output's first rise whenever stale memory held a high. Which memory that is depends on the process's earlier allocations, and so on the paths and the environment. The SAR now runs in d_cosim under a simulation-only top whose output prelude sets that record, and the decks gate the prelude off the pins; after the fix the same deck gave the same record to the last digit in the CI clone's folder, in three other folders under `env -i` and in the main work tree (`doc/notes/startup_repeatability.rst`). At the same commit, 5fc39b6, the start-up release moved from 615 ns to 515 ns, once the bias has settled, and the comparator search stops after 10 halvings in place of 12, which shortens the two benches that the plan names first. The release run at 5fc39b6 took 1,434 s for `signoff/mixer.toml` (spec 1,077 s, faults 354 s) beside 372 s for `signoff/mixer_core.toml`, the two side by side.
 
+`.ci/run` on a clean clone of main at commit ac410ab, run on 2026-12-25 with an empty HOME under `env -i` with PATH, PDK_ROOT and FLOW_HOME only, and nothing else running on the machine, passed in 23 min 22 s of wall time on 8 cores (`make ci` 1,387 s): under the 30-minute ceiling, and over the plan's 20-minute aim. The spec runs of `signoff/mixer.toml` alone add up to 7,845 s (from the times of each run's files in the clone), which at 8 at a time is most of the 1,056 s that the spec check took. `signoff/mixer.toml` gave SIGNOFF PASS (spec 1,056 s, faults 305 s) and `signoff/mixer_core.toml` SIGNOFF PASS, with the lock not applicable because the clone has no `../shared/lock`. All 346 figures that the clone's run wrote in `spec/values.csv` are the same to the last printed digit as those of the release run at 5fc39b6 in the main work tree, under the machine's own environment.
+
 CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
 
 | bench | CPU per run | plan |
