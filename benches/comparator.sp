@@ -75,12 +75,13 @@ set slope = "$&slope"
 * Every trial restarts from a DC point, so kickback from an earlier trial never reaches it.
 * reset keeps the run's mismatch draw, and 10 halvings of +/-20 mV at the pins leave 39 uV,
 * under 4% of the 1 mV offset sigma that the row reads.
+set halvings = 10
 set low = -0.02
 set high = 0.02
 set failed = 0
 setplot const
 let step = 0
-while step < 10
+while step < $halvings
   let middle = ($low + $high) / 2
   let current = (middle - $start) / $slope
   set trial = "$&middle"
@@ -110,7 +111,7 @@ end
 if $failed = 1
   echo "Error: comp was not a held logic level during precharge"
 else
-  let edge = 0.04 / 2^10
+  let edge = 0.04 / 2^$halvings
   let found = ($low + $high) / 2
   if (found > 0.02 - 2 * edge) | (found < -0.02 + 2 * edge)
     echo "Error: the offset lies outside the +/-20 mV search range"

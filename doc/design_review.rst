@@ -41,7 +41,10 @@ Plan review
        ``done`` never rises. Project rows hold them on two draws a corner.
      - ``startup`` rows ``startup_offset``, ``startup_cycles`` and
        ``startup_mute``, and the planted logic fault ``decision_sense``
-       (the decision inverted), caught by the ``rtl`` bench.
+       (the decision inverted), caught by the ``rtl`` bench. The SAR runs
+       in those decks under its d_cosim top, whose output prelude
+       ``tests/test_cosim_prelude.py`` checks, so that d_cosim drops no
+       first rise (``doc/notes/startup_repeatability.rst``).
    * - 3
      - A configuration of kind models has no DRC, LVS or extraction, so a
        drawn core would go unchecked.
@@ -108,7 +111,8 @@ Plan review
      - The CPU budget was a floor and left out the planted faults.
      - low
      - CI wall time is measured and recorded in the README with its run.
-     - README, section on CI.
+     - README, section on CI: the CI run at ac410ab on a clean clone took
+       23 min 22 s.
 
 Later reading of the plan
 -------------------------

@@ -6,11 +6,13 @@
 // value equals that record. An output that leaves reset low and rises for the
 // first time in the search (trim4 to trim0, done, comp_clk) was so lost
 // whenever the stale memory held a high, which depends on the process's
-// earlier allocations and so on the run folder and the environment. The first
-// report of each output is compared with that memory; every later one is
-// compared with a value that d_cosim itself wrote. So the SAR's outputs are
-// preceded by a z from time zero, a high from 1 ps and a low from 2 ps: the z
-// is the one report that may be dropped, and high and low always pass. They
+// earlier allocations and so on the run folder and the environment. Only the
+// first report of each output meets that memory. A later report differs from
+// the one before it, so it passes whether or not the first was dropped, and
+// from then on the record holds a value that d_cosim wrote. So the SAR's
+// outputs are preceded by a z from time zero, a high from 1 ps and a low from
+// 2 ps: the z is the one report that may be dropped, and high and low always
+// pass. They
 // leave d_cosim 300 ps later, and the decks that run this top gate them off
 // until 1 ns, so the pins never see them.
 // Simulation only: the logic that is built is trim_sar alone.

@@ -3,21 +3,25 @@ low before the SAR's own values, so that d_cosim's record of the outputs holds
 real values before the search, and the decks' gate keeps the prelude off the
 pins (doc/notes/startup_repeatability.rst)."""
 
-import shutil
-import subprocess
+import re
 from pathlib import Path
 
 import pytest
 
+from kettlemixer import calibration
+from ngspice_run import run_cosim_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_prelude.sp"
-VVP = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
+STARTUP = ROOT / "benches" / "startup.sp"
 BITS = ("t5", "t4", "t3", "t2", "t1", "t0", "mute", "done", "cclk")
 OUTPUTS = tuple(bit + "_c" for bit in BITS)   # d_cosim's outputs
 GATED = tuple(bit + "_d" for bit in BITS)     # after the gate, into the bridges
 PRELUDE_END = 1e-9        # the prelude leaves d_cosim at about 0.3 ns, the gate opens at 1 ns
 SEARCH_END = 700e-9       # the deck's stop time
-LOG_FAILURES = ("error", "unable to open", "mismatched", "shim failed", "abort")
+# The lines that gate the SAR's outputs, written out in the start-up deck, the
+# calibration's draw deck and this test's deck.
+GATE_PREFIXES = ("venable ", "aenable ", "ag", ".model gate ")
 
 
 def read_vcd(path):
@@ -45,19 +49,8 @@ def read_vcd(path):
 
 @pytest.fixture(scope="module")
 def events(tmp_path_factory):
-    for tool in ("make", "iverilog", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so the co-simulation cannot run")
-    build = subprocess.run(["make", "-f", "rtl/rtl.mk", "rtl"], cwd=ROOT, capture_output=True, text=True)
-    if build.returncode != 0 or not VVP.is_file():
-        pytest.fail(f"make rtl did not build {VVP}:\n{build.stdout + build.stderr}")
     work = tmp_path_factory.mktemp("cosim_prelude")
-    (work / DECK.name).write_text(DECK.read_text().replace("$ROOT", str(ROOT)))
-    run = subprocess.run(["ngspice", "-b", DECK.name], cwd=work, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    flagged = [line for line in log.splitlines() if any(word in line.lower() for word in LOG_FAILURES)]
-    if run.returncode != 0 or flagged:
-        pytest.fail(f"ngspice failed ({run.returncode}):\n" + "\n".join(flagged or log.splitlines()[-20:]))
+    run_cosim_deck(work, DECK)
     vcd = work / "cosim_prelude.vcd"
     if not vcd.is_file():
         pytest.fail("ngspice wrote no cosim_prelude.vcd")
@@ -89,3 +82,21 @@ def test_every_output_moves_after_the_prelude(events):
     still = [name for name in OUTPUTS + GATED
              if not any(PRELUDE_END < time < SEARCH_END for time, _ in events[name])]
     assert not still, f"{', '.join(still)} never change after the prelude"
+
+
+def gate_lines(text):
+    return [line.strip() for line in text.splitlines() if line.startswith(GATE_PREFIXES)]
+
+
+def test_gate_is_the_same_in_every_deck_that_runs_the_sar():
+    startup = gate_lines(STARTUP.read_text())
+    assert len(startup) == 12, f"the start-up deck has {len(startup)} gate lines, 12 expected"
+    draw = gate_lines(calibration.draw_deck({"gc": 1.0}, "1.8", "draw_000"))
+    assert draw == startup, "the draw deck's gate differs from the start-up deck's"
+    assert gate_lines(DECK.read_text()) == startup, "this test's gate differs from the start-up deck's"
+
+
+def test_calibration_releases_reset_with_the_startup_deck():
+    release = re.search(r"^vreset reset 0 pwl\(.* 0 ([0-9.]+)n 0 ([0-9.]+)n \{vdd\}\)", STARTUP.read_text(), re.M)
+    assert release, "the start-up deck has no vreset line of the expected form"
+    assert float(release.group(1)) * 1e-9 == pytest.approx(calibration.RELEASE)

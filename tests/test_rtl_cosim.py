@@ -1,14 +1,13 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ngspice_run import run_cosim_deck, tail
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
-VVP = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
 RESULTS = "cosim_smoke.dat"
 
 CLOCK_PERIOD = 50e-9
@@ -16,7 +15,6 @@ BUDGET_CYCLES = 16
 DESIGN_CYCLES = 10  # synchroniser 2, reset exit 1, settle 1, bits 6
 MIDSCALE = 32
 SETTLE_AFTER_EDGE = 2e-9  # output delay plus bridge edge, with margin
-LOG_FAILURES = ("error", "unable to open", "mismatched", "shim failed", "abort")
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9}
@@ -39,10 +37,6 @@ def deck_stop_time(text):
     if not match:
         pytest.fail("the smoke deck has no tran command")
     return spice_number(match.group(1))
-
-
-def tail(text, lines=30):
-    return "\n".join(text.splitlines()[-lines:])
 
 
 # WAVEFORM ACCESS
@@ -126,35 +120,8 @@ def completed(waves):
 
 @pytest.fixture(scope="module")
 def waves(tmp_path_factory):
-    for tool in ("make", "iverilog", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so the co-simulation cannot run")
-    if not DECK.is_file():
-        pytest.fail(f"smoke deck {DECK} is missing")
-
-    build = subprocess.run(["make", "-f", "rtl/rtl.mk", "rtl"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        pytest.fail(f"make rtl failed ({build.returncode}):\n{tail(build.stdout + build.stderr)}")
-    if not VVP.is_file():
-        pytest.fail(f"make rtl succeeded but {VVP} is missing")
-
-    text = DECK.read_text()
     work = tmp_path_factory.mktemp("cosim_smoke")
-    (work / DECK.name).write_text(text.replace("$ROOT", str(ROOT)))
-
-    run = subprocess.run(["ngspice", "-b", DECK.name], cwd=work,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (work / "ngspice.log").write_text(log)
-    if run.returncode != 0:
-        pytest.fail(f"ngspice failed ({run.returncode}):\n{tail(log)}")
-
-    # ngspice returns 0 even when d_cosim cannot load its image, so read the log too
-    flagged = [line for line in log.splitlines()
-               if any(word in line.lower() for word in LOG_FAILURES)]
-    if flagged:
-        pytest.fail("ngspice reported problems:\n" + "\n".join(flagged))
+    text, log = run_cosim_deck(work, DECK)
 
     results = work / RESULTS
     if not results.is_file():

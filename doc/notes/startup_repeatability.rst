@@ -66,17 +66,21 @@ Fix
 
 - ``rtl/trim_sar_cosim.sv``, a simulation-only top for d_cosim, steps every
   output of the SAR through z (from time zero), high (from 1 ps) and low
-  (from 2 ps) before the SAR's own values (from 3 ps). Only the z is
-  compared with stale memory; every later report is compared with a value
-  that d_cosim wrote. The Icarus image is built from it, and the logic that
-  goes through the flow is ``trim_sar`` alone.
+  (from 2 ps) before the SAR's own values (from 3 ps). Only the z meets
+  the stale memory. The high differs from the z, so it passes whether or not
+  the z was dropped, and from then on the record holds values that d_cosim
+  wrote. The Icarus image is built from it, and the logic that goes through
+  the flow is ``trim_sar`` alone.
 - The ``startup`` deck and the calibration's draw deck pass the SAR's
   outputs through an AND gate each that opens at 1 ns, so the prelude, which
   leaves d_cosim at 0.3 ns, never reaches a pin, whichever part of it
   d_cosim drops.
 - ``tests/test_cosim_prelude.py`` runs the SAR through d_cosim and checks
   that every output shows a high then a low before 1 ns and that nothing
-  passes the gate before it opens.
+  passes the gate before it opens. It also checks that the start-up deck,
+  the draw deck and its own deck carry the same gate lines, and that the
+  draws release ``rst_n`` when the start-up deck does, since both decks
+  write these lines out.
 
 With the fix, ``valgrind`` on the same small deck finds 9 such jumps, all in
 the first output call at 0.3 ns (one for each output's z), against 95
