@@ -111,8 +111,8 @@ Plan review
      - The CPU budget was a floor and left out the planted faults.
      - low
      - CI wall time is measured and recorded in the README with its run.
-     - README, section on CI: the CI run at ac410ab on a clean clone took
-       23 min 22 s.
+     - README, section on CI: the CI runs at ac410ab and dbd8b68 on clean
+       clones took 23 min 22 s and 23 min 31 s.
 
 Later reading of the plan
 -------------------------

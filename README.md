@@ -80,6 +80,8 @@ The cause was ngspice's d_cosim: it compares each output change of the SAR with 
 
 `.ci/run` on a clean clone of main at commit ac410ab, run on 2026-12-25 with an empty HOME under `env -i` with PATH, PDK_ROOT and FLOW_HOME only, and nothing else running on the machine, passed in 23 min 22 s of wall time on 8 cores (`make ci` 1,387 s): under the 30-minute ceiling, and over the plan's 20-minute aim. The spec runs of `signoff/mixer.toml` alone add up to 7,845 s (from the times of each run's files in the clone), which at 8 at a time is most of the 1,056 s that the spec check took. `signoff/mixer.toml` gave SIGNOFF PASS (spec 1,056 s, faults 305 s) and `signoff/mixer_core.toml` SIGNOFF PASS, with the lock not applicable because the clone has no `../shared/lock`. All 346 figures that the clone's run wrote in `spec/values.csv` are the same to the last printed digit as those of the release run at 5fc39b6 in the main work tree, under the machine's own environment.
 
+The last CI run is that of commit dbd8b68 (a review of the change: the d_cosim test runner shared with the ngspice test helper, a test that the decks running the SAR agree on its gate and release, the comparator's halvings named once). `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone under the machine's environment passed in 23 min 31 s (`make ci` 1,398 s; `signoff/mixer.toml` spec 991 s and faults 383 s, SIGNOFF PASS on both configurations), and again all 346 figures are the same as the release run's.
+
 CPU time of one run of each bench at tt with the extracted core, measured with `signoff sim ... --corner tt --samples 0 -j 1` on 2026-12-25 at commit 109ef18, against the plan's column:
 
 | bench | CPU per run | plan |
