@@ -4,7 +4,7 @@ SIGNOFF     ?= signoff
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS     := tt ss_cold ff_hot
-LAYOUT      := build/layout/mixer_core.gds
+LAYOUTS     := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/devices.py,$(wildcard layout/*.py)))
 
 include rtl/rtl.mk
 
@@ -26,15 +26,16 @@ netlists: spice/trim_dac.spice
 spice/trim_dac.spice: spice/trim_dac.py
 	python3 spice/trim_dac.py
 
-# CORE LAYOUT
-layout: $(LAYOUT)
+# LAYOUT
+# One script a drawn block, each sharing the kit's device shapes in layout/devices.py.
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/mixer_core.py $(PYTHON)
-	$(PYTHON) layout/mixer_core.py --out $@
+build/layout/%.gds: layout/%.py layout/devices.py $(PYTHON)
+	$(PYTHON) layout/$*.py --out $@
 
-# The picture in the datasheet is written by the layout script.
-doc/mixer_core.png: layout/mixer_core.py $(PYTHON)
-	$(PYTHON) layout/mixer_core.py --out $(LAYOUT) --png $@
+# The pictures in the datasheet are written by the layout scripts.
+doc/%.png: layout/%.py layout/devices.py $(PYTHON)
+	$(PYTHON) layout/$*.py --out build/layout/$*.gds --png $@
 
 # VERILOG-A MODEL
 MODEL       := build/model/mixer.osdi

@@ -1,6 +1,5 @@
 comparator input offset at the IF common mode of the mixer, by successive approximation
-.include $ROOT/spice/mixer_core.spice
-.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/schematics.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The offset is v(if_p) - v(if_n) at the comparator's pins at which comp flips.

@@ -1,10 +1,5 @@
 noise figure estimate of the mixer from .noise with the quad at balance
-.include $ROOT/spice/rf_mute.spice
-.include $ROOT/spice/input_match.spice
-.include $ROOT/spice/degeneration_coils.spice
-.include $ROOT/spice/comparator.spice
-.include $ROOT/spice/mixer_core.spice
-.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/schematics.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,6 +1,5 @@
 supply power of the mixer in normal operation
-.include $ROOT/spice/mixer_core.spice
-.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/schematics.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

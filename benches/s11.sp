@@ -1,6 +1,5 @@
 input reflection of the mixer with the LO held at balance
-.include $ROOT/spice/mixer_core.spice
-.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/schematics.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,6 +1,5 @@
 start-up calibration and conversion of the whole mixer with the SAR logic
-.include $ROOT/spice/mixer_core.spice
-.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/schematics.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY RAMP AND REFERENCE

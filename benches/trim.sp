@@ -1,6 +1,5 @@
 trim DAC group weights and balance offset of the mixer at DC
-.include $ROOT/spice/mixer_core.spice
-.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/schematics.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param bit0 = 0
