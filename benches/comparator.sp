@@ -72,9 +72,9 @@ set slope = "$&slope"
 
 * SEARCH
 * Every trial restarts from a DC point, so kickback from an earlier trial never reaches it.
-* reset keeps the run's mismatch draw, and 10 halvings of +/-20 mV at the pins leave 39 uV,
-* under 4% of the 1 mV offset sigma that the row reads.
-set halvings = 10
+* reset keeps the run's mismatch draw. Seven halvings of +/-20 mV at the pins leave a 0.31 mV
+* bin, whose rounding (0.09 mV rms) adds under 0.5% to a 1 mV sigma in quadrature.
+set halvings = 7
 set low = -0.02
 set high = 0.02
 set failed = 0

@@ -69,8 +69,9 @@ pins.
 
 To fit the 15 s budget with the whole mixer in the deck, each trial is 40 ns at a 100 ps maximum step
 and the search stopped at 10 uV. Four ff_hot samples rerun at the old 20 ps step and 55 ns moved by
-0.01 mV to 0.07 mV, which is under a tenth of the sigma. To shorten CI the search now stops after
-10 halvings, at 39 uV, a rounding of at most 20 uV against a sigma near 1 mV.
+0.01 mV to 0.07 mV, which is under a tenth of the sigma. To shorten CI the search stopped after
+10 halvings (39 uV), and now after 7 (a 0.31 mV bin). Its rounding is uniform within 0.16 mV, 0.09 mV
+rms, which adds under 0.5% to a sigma near 1 mV in quadrature.
 
 =====================================  ================  ===============
 run (30 mismatch samples)              IF common mode    offset sigma
