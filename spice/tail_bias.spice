@@ -16,7 +16,9 @@ xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 nf=3 ad=3.92 as=3.92 p
 * Twice the current into vb_rf, which must charge both DC blocks at power-up
 xmprf vb_rf pref vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=0.5 nf=6 ad=7.83 as=7.83 pd=55.7 ps=55.7
 xmplo vb_lo pref vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 nf=3 ad=3.92 as=3.92 pd=27.9 ps=27.9
-xmpdac nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.5 nf=3 ad=1.96 as=1.96 pd=14.4 ps=14.4
+* 17.8 uA into the DAC reference. 20 uA put the step at 1.65 mV on some draws at ff, -20 C,
+* 1.98 V with high resistors, over the 1.5 mV that the trim allows.
+xmpdac nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=12.9 ps=12.9
 
 * RF GATE REPLICA
 * One RF device at the pair's current density (80 uA in 2.96 um) over 4.5 kohm, so vb_rf
@@ -31,7 +33,7 @@ xmrlo vb_lo vb_lo rqd vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=0.45 nf=1 ad=1.13 
 xrqd rqd vss vss sky130_fd_pr__res_high_po_0p69 l=30
 
 * DAC REFERENCE
-* Ten DAC units at 2 uA each make nbias for the 63 units in the DAC.
+* Ten DAC units at 1.78 uA each make nbias for the 63 units in the DAC.
 xmd0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

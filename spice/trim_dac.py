@@ -15,7 +15,7 @@ def netlist():
     for bit in range(6):
         lines += ["", f"* BIT {bit}, {2 ** bit} UNITS"]
         if bit == 0:
-            lines.append("* Units are nfet_01v8 W 1 L 4 at 2 uA (tt table, L 2: gm/ID 8 at 3.8 uA/um); the")
+            lines.append("* Units are nfet_01v8 W 1 L 4 at 1.78 uA (tt table, L 2: gm/ID 8 at 3.8 uA/um); the")
             lines.append("* 4 um2 gate keeps the unit current sigma near 2 % at that density.")
         for unit in range(2 ** bit):
             lines.append(f"xu{bit}_{unit} group{bit} nbias vss vss {UNIT}")
