@@ -61,15 +61,23 @@ class Spreads:
     offset_sigma: float
     comparator_mean: float     # V at the pins
     comparator_sigma: float
-    weight_means: list         # V, bit 0 first
-    unit_sigma: float          # V, spread of one unit of bit 0
+    step_mean: float           # V, an instance's span from code 0 to 63 over 63
+    step_sigma: float          # V, spread of that step over the instances
+    shape: list                # group weights in steps, bit 0 first
+    unit_sigma: float          # steps, spread of one unit with each instance's step divided out
+
+    @property
+    def weight_means(self):
+        return [self.step_mean * value for value in self.shape]
 
 
 def spreads(instances):
-    """Means and sample sigmas over the measured instances, with a unit sigma pooled over the groups.
+    """Means and sample sigmas over the measured instances, with the common scale taken apart.
 
-    A group of 2^j units has a variance of 2^j unit variances, so each group's variance over
-    2^j is one estimate of the unit variance, and the estimates are averaged.
+    The groups of one instance share its reference current and loads, so a scale common to
+    them moves every group together. Each instance's weights are divided by its own step, and
+    the unit sigma is pooled from what is left: a group of 2^j units has a variance of 2^j
+    unit variances, so each group's variance over 2^j is one estimate, and they are averaged.
     """
     if len(instances) < 2:
         raise CalibrationError(f"{len(instances)} instance(s) give no spread")
@@ -78,28 +86,21 @@ def spreads(instances):
     weights = np.array([instance.weights for instance in instances])
     if weights.shape[1] != BITS:
         raise CalibrationError(f"an instance has {weights.shape[1]} group weights, not {BITS}")
-    variances = weights.var(axis=0, ddof=1) / 2.0 ** np.arange(BITS)
+    steps = weights.sum(axis=1) / FULL_SCALE
+    if np.any(steps <= 0):
+        raise CalibrationError(f"an instance's step is not positive: {steps}")
+    normalised = weights / steps[:, None]
+    variances = normalised.var(axis=0, ddof=1) / 2.0 ** np.arange(BITS)
     return Spreads(
         offset_mean=float(offsets.mean()),
         offset_sigma=float(offsets.std(ddof=1)),
         comparator_mean=float(comparators.mean()),
         comparator_sigma=float(comparators.std(ddof=1)),
-        weight_means=[float(value) for value in weights.mean(axis=0)],
+        step_mean=float(steps.mean()),
+        step_sigma=float(steps.std(ddof=1)),
+        shape=[float(value) for value in normalised.mean(axis=0)],
         unit_sigma=float(math.sqrt(variances.mean())),
     )
-
-
-def common_scale(instances):
-    """Sigma of each instance's mean step, and the unit sigma in steps once that step is divided out.
-
-    The groups of one instance share its bias and loads, so a common scale moves them together
-    and inflates the unit sigma pooled from the raw weights. These figures separate the two.
-    """
-    weights = np.array([instance.weights for instance in instances])
-    steps = weights.sum(axis=1) / FULL_SCALE
-    normalised = weights / steps[:, None]
-    variances = normalised.var(axis=0, ddof=1) / 2.0 ** np.arange(BITS)
-    return float(steps.std(ddof=1)), float(math.sqrt(variances.mean()))
 
 
 # DRAWS
@@ -121,12 +122,18 @@ def generator(seed, corner):
 
 
 def draws(found, rng, count=DRAWS):
+    """Draws of offset, comparator offset and group weights, each from its measured spread.
+
+    A draw's step comes from the spread of the instances' steps, and its units spread about
+    that step by the unit sigma in steps, so the two are never pooled.
+    """
     result = []
-    scale = np.sqrt(2.0 ** np.arange(BITS)) * found.unit_sigma
+    unit_scale = np.sqrt(2.0 ** np.arange(BITS)) * found.unit_sigma
     for _ in range(count):
         offset = rng.normal(found.offset_mean, found.offset_sigma)
         comparator = rng.normal(found.comparator_mean, found.comparator_sigma)
-        weights = np.array(found.weight_means) + rng.normal(0.0, 1.0, BITS) * scale
+        step = rng.normal(found.step_mean, found.step_sigma)
+        weights = step * (np.array(found.shape) + rng.normal(0.0, 1.0, BITS) * unit_scale)
         if np.any(weights <= 0):
             raise CalibrationError(f"a drawn group weight is not positive: {weights}")
         result.append(Draw(float(offset), float(comparator), [float(value) for value in weights]))
@@ -159,98 +166,16 @@ def model_card(draw, values):
 
 # DRAW DECK
 
-def draw_deck(card, vdd, record):
-    parameters = "\n".join(f"+ {name}={value:.9g}" for name, value in card.items())
-    return f"""offset calibration of the mixer model with the trim SAR on one mismatch draw
-.param vdd = {vdd}
+DRAW = decks.ROOT / "benches" / "calibration" / "draw.sp"
+RECORD_NAME = "draw"
 
-* SUPPLY
-vsupply vdd 0 {{vdd}}
 
-* RF PORT, -40 DBM THROUGHOUT
-vrfp rfsp 0 dc 0 sin(0 4.4721m 900e6)
-vrfn rfsn 0 dc 0 sin(0 -4.4721m 900e6)
-rrfp rfsp rf_p 50
-rrfn rfsn rf_n 50
-
-* LO, 0.6 V PEAK DIFFERENTIAL OPEN CIRCUIT, 50 OHM A SIDE
-vlop losp 0 dc 0 sin(0 0.3 855e6)
-vlon losn 0 dc 0 sin(0 -0.3 855e6)
-rlop losp lo_p 50
-rlon losn lo_n 50
-
-* CLOCK AND RESET
-* rst_n starts high for 0.5 ns because the Icarus shim misses a reset that is low from time zero.
-vclock clock 0 pulse(0 {{vdd}} 5n 100p 100p 24.9n 50n)
-vreset reset 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {{vdd}})
-
-* SAR LOGIC
-* inputs [clk rst_n comp], outputs [trim5 .. trim0 mute done comp_clk]
-* As in the startup bench, the SAR runs under its d_cosim top, whose output prelude is gated
-* off until 1 ns (rtl/trim_sar_cosim.sv).
-abridge [clock reset comp] [clk_d rst_d comp_d] in_bridge
-.model in_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p
-asar [clk_d rst_d comp_d] [t5_c t4_c t3_c t2_c t1_c t0_c mute_c done_c cclk_c] sar
-.model sar d_cosim simulation="ivlng" sim_args=["{IMAGE}"] delay=300p
-venable enable 0 pwl(0 0 1n 0 1.001n {{vdd}})
-aenable [enable] [enable_d] in_bridge
-ag5 [t5_c enable_d] t5_d gate
-ag4 [t4_c enable_d] t4_d gate
-ag3 [t3_c enable_d] t3_d gate
-ag2 [t2_c enable_d] t2_d gate
-ag1 [t1_c enable_d] t1_d gate
-ag0 [t0_c enable_d] t0_d gate
-agm [mute_c enable_d] mute_d gate
-agd [done_c enable_d] done_d gate
-agk [cclk_c enable_d] cclk_d gate
-.model gate d_and rise_delay=1p fall_delay=1p
-adac [t5_d t4_d t3_d t2_d t1_d t0_d mute_d done_d cclk_d] [t5_b t4_b t3_b t2_b t1_b t0_b mute_b done_b cclk_b] out_bridge
-.model out_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=150p t_fall=150p
-
-* LOGIC TO MODEL PINS
-* No kit cells here, so each bridge drives its pin through 200 ohm into the pin's wiring.
-rt5 t5_b trim5 200
-rt4 t4_b trim4 200
-rt3 t3_b trim3 200
-rt2 t2_b trim2 200
-rt1 t1_b trim1 200
-rt0 t0_b trim0 200
-rmt mute_b mute 200
-rck cclk_b comp_clk 200
-rdn done_b done 200
-ct5 trim5 0 5f
-ct4 trim4 0 5f
-ct3 trim3 0 5f
-ct2 trim2 0 5f
-ct1 trim1 0 5f
-ct0 trim0 0 5f
-cmt mute 0 20f
-cck comp_clk 0 5f
-cdn done 0 5f
-
-* MIXER MODEL AND IF LOAD
-nmixer vdd 0 rf_p rf_n lo_p lo_n if_p if_n mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp draw
-.model draw mixer
-{parameters}
-rifl if_p if_n 2k
-cifl if_p if_n 1p
-ccomp comp 0 5f
-
-.control
-pre_osdi {MODEL}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save if_p if_n clock reset done
-tran {MAX_STEP:g} {STOP:g} {SAVED_FROM:g} {MAX_STEP:g}
-let ifd = v(if_p) - v(if_n)
-let clk = v(clock)
-let rst = v(reset)
-let ready = v(done)
-wrdata {record} ifd clk rst ready
-.endc
-.end
-"""
+def draw_deck(folder, name, parameters, vdd):
+    """The draw deck filled in for one card, written into folder beside that card."""
+    path = Path(folder) / f"{name}.card"
+    path.write_text(decks.card("draw", parameters))
+    return decks.compose(DRAW, folder, [path], {"vdd": vdd, "step": MAX_STEP, "stop": STOP, "start": SAVED_FROM},
+                         name=f"{name}.sp")
 
 
 # DRAW RECORDS
@@ -299,11 +224,12 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_draw(folder, index, card, vdd):
-    name = f"draw_{index:03d}"
-    runs.run(folder, name, draw_deck(card, vdd, name))
-    result = outcome(folder / name)
-    (folder / name).unlink()
+def run_draw(folder, index, parameters, vdd):
+    """One draw in folder; the record is read and removed before the worker's next draw."""
+    runs.run(draw_deck(folder, f"draw_{index:03d}", parameters, vdd))
+    record = Path(folder) / RECORD_NAME
+    result = outcome(record)
+    record.unlink()
     return result
 
 
@@ -358,16 +284,14 @@ def calibrate(settings):
     # MISMATCHED INSTANCES
     spent = child_seconds()
     includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]]
-    instances = mismatch.measure(folder, *includes, decks.ROOT, os.environ["PDK_ROOT"])
+    instances = mismatch.measure(folder, *includes)
     print(f"instances: {len(instances)} measured, {child_seconds() - spent:.1f} s CPU")
     found = spreads(instances)
     print(f"balance offset: mean {found.offset_mean * 1e3:+.3f} mV, sigma {found.offset_sigma * 1e3:.3f} mV")
     print(f"comparator offset: mean {found.comparator_mean * 1e3:+.3f} mV, sigma {found.comparator_sigma * 1e3:.3f} mV")
     print("group weights: " + ", ".join(f"{value * 1e3:.4f}" for value in found.weight_means) + " mV, bit 0 first")
-    print(f"unit sigma: {found.unit_sigma * 1e6:.2f} uV, {found.unit_sigma / found.weight_means[0] * 100:.2f}% of bit 0")
-    step_sigma, unit_steps = common_scale(instances)
-    print(f"common scale: step sigma {step_sigma * 1e6:.2f} uV over the instances, "
-          f"unit sigma {unit_steps * 100:.2f}% of a step with each instance's step divided out")
+    print(f"step: mean {found.step_mean * 1e6:.2f} uV, sigma {found.step_sigma * 1e6:.2f} uV over the instances")
+    print(f"unit sigma: {found.unit_sigma * 100:.2f}% of a step with each instance's step divided out")
 
     # MODEL DRAWS
     fitted = loop_parameters(folder, includes)

@@ -31,29 +31,45 @@ def test_spreads_of_two_instances():
     assert found.offset_sigma == pytest.approx(math.sqrt(8) * 1e-3)
     assert found.comparator_mean == pytest.approx(0.5e-3)
     assert found.comparator_sigma == pytest.approx(math.sqrt(4.5) * 1e-3)
+    assert found.step_mean == pytest.approx(1.4e-3)
+    assert found.step_sigma == 0
+    assert found.shape == pytest.approx([2 ** bit for bit in range(6)])
     assert found.weight_means == pytest.approx(BINARY)
     assert found.unit_sigma == 0
 
 
-def test_unit_sigma_pools_groups_by_their_size():
-    # Two instances at mean +/- d give a sample variance of 2 d^2. With d_j = sqrt(2^j / 2) * 10 uV
-    # every group holds exactly a unit sigma of 10 uV.
-    sigma = 10e-6
-    spread = [math.sqrt(2 ** bit / 2) * sigma for bit in range(6)]
-    high = [weight + step for weight, step in zip(BINARY, spread)]
-    low = [weight - step for weight, step in zip(BINARY, spread)]
-    found = calibration.spreads([instance(weights=high), instance(weights=low)])
-    assert found.unit_sigma == pytest.approx(sigma)
-    assert found.weight_means == pytest.approx(BINARY)
+def test_a_common_scale_goes_to_the_step_and_not_to_the_units():
+    # One instance 3% above the other in every group: the steps are 1.4 mV and 1.442 mV, so their
+    # sample sigma is 0.042 mV / sqrt(2), and with each step divided out the units agree exactly.
+    found = calibration.spreads([instance(weights=BINARY), instance(weights=[1.03 * w for w in BINARY])])
+    assert found.step_mean == pytest.approx(1.015 * 1.4e-3)
+    assert found.step_sigma == pytest.approx(0.03 * 1.4e-3 / math.sqrt(2))
+    assert found.shape == pytest.approx([2 ** bit for bit in range(6)])
+    assert found.unit_sigma == pytest.approx(0, abs=1e-12)
 
 
-def test_unit_sigma_of_one_noisy_group():
-    # Only bit 3 spreads, by a variance of 8 unit variances: the six estimates average to 8 / 8 / 6
-    spread = [0, 0, 0, 2e-6, 0, 0]
-    high = [weight + step for weight, step in zip(BINARY, spread)]
-    low = [weight - step for weight, step in zip(BINARY, spread)]
+def test_unit_spread_on_a_known_scale():
+    # Bit 0 moves by +/- 1% of a step and bit 1 by -/+ 1%, so the span and the step stay the same
+    # in both instances. Each estimate of the unit variance is its group's sample variance
+    # (2 d^2 for +/- d) over 2^j: 2e-4 for bit 0 and 1e-4 for bit 1, so the pooled unit sigma is
+    # sqrt(3e-4 / 6) steps.
+    high = [1.4e-3 * 1.01, 1.4e-3 * 1.99] + BINARY[2:]
+    low = [1.4e-3 * 0.99, 1.4e-3 * 2.01] + BINARY[2:]
     found = calibration.spreads([instance(weights=high), instance(weights=low)])
-    assert found.unit_sigma == pytest.approx(math.sqrt(2 * (2e-6) ** 2 / 8 / 6))
+    assert found.step_sigma == pytest.approx(0, abs=1e-12)
+    assert found.step_mean == pytest.approx(1.4e-3)
+    assert found.unit_sigma == pytest.approx(math.sqrt((2e-4 + 1e-4) / 6))
+
+
+def test_scale_and_unit_spread_together_in_either_order():
+    # The same two instances in both orders give the same split.
+    scaled = [1.05 * w for w in BINARY]
+    uneven = [w * (1 + 0.02 * (-1) ** bit) for bit, w in enumerate(BINARY)]
+    first = calibration.spreads([instance(weights=scaled), instance(weights=uneven)])
+    second = calibration.spreads([instance(weights=uneven), instance(weights=scaled)])
+    assert first.step_sigma == pytest.approx(second.step_sigma)
+    assert first.unit_sigma == pytest.approx(second.unit_sigma)
+    assert first.step_sigma > 0 and first.unit_sigma > 0
 
 
 def test_a_single_instance_gives_no_spread():
@@ -63,9 +79,10 @@ def test_a_single_instance_gives_no_spread():
 
 # DRAWS
 
-def spreads(unit_sigma=20e-6):
+def spreads(unit_sigma=0.02, step_sigma=0.05e-3):
     return calibration.Spreads(offset_mean=-2e-3, offset_sigma=4e-3, comparator_mean=0.3e-3, comparator_sigma=1.1e-3,
-                               weight_means=BINARY, unit_sigma=unit_sigma)
+                               step_mean=1.4e-3, step_sigma=step_sigma, shape=[2 ** bit for bit in range(6)],
+                               unit_sigma=unit_sigma)
 
 
 def test_draws_follow_the_spreads():
@@ -73,13 +90,28 @@ def test_draws_follow_the_spreads():
     offsets = np.array([draw.offset for draw in drawn])
     comparators = np.array([draw.comparator for draw in drawn])
     weights = np.array([draw.weights for draw in drawn])
+    steps = weights.sum(axis=1) / 63
     assert offsets.mean() == pytest.approx(-2e-3, abs=0.1e-3)
     assert offsets.std() == pytest.approx(4e-3, rel=0.03)
     assert comparators.mean() == pytest.approx(0.3e-3, abs=0.03e-3)
     assert comparators.std() == pytest.approx(1.1e-3, rel=0.03)
     assert weights.mean(axis=0) == pytest.approx(BINARY, rel=0.01)
+
+
+
+def test_draws_spread_units_and_step_apart():
+    # With no common scale, every group spreads by sqrt(2^j) unit sigmas of the mean step.
+    units = np.array([draw.weights for draw in calibration.draws(spreads(step_sigma=0), calibration.generator(3, "tt"),
+                                                                 count=20000)])
     for bit in range(6):
-        assert weights[:, bit].std() == pytest.approx(math.sqrt(2 ** bit) * 20e-6, rel=0.03)
+        assert units[:, bit].std() == pytest.approx(math.sqrt(2 ** bit) * 0.02 * 1.4e-3, rel=0.03)
+
+    # With no unit spread, every group moves with the step, so each draw's weights stay binary.
+    scaled = np.array([draw.weights for draw in calibration.draws(spreads(unit_sigma=0), calibration.generator(3, "tt"),
+                                                                  count=20000)])
+    steps = scaled.sum(axis=1) / 63
+    assert steps.std() == pytest.approx(0.05e-3, rel=0.03)
+    assert scaled / steps[:, None] == pytest.approx(np.tile([2.0 ** bit for bit in range(6)], (20000, 1)))
 
 
 def test_draws_repeat_for_a_seed_and_differ_between_corners():
@@ -97,7 +129,7 @@ def test_step_is_the_span_over_63():
 
 def test_a_non_positive_weight_fails():
     with pytest.raises(calibration.CalibrationError, match="not positive"):
-        calibration.draws(spreads(unit_sigma=1e-3), calibration.generator(1, "tt"), count=200)
+        calibration.draws(spreads(unit_sigma=0.7), calibration.generator(1, "tt"), count=200)
 
 
 # MODEL CARD
@@ -116,13 +148,21 @@ def test_card_keeps_the_sign_of_the_offset():
     assert calibration.model_card(calibration.Draw(-3e-3, 0.0, BINARY), LOOP)["i_offset"] < 0
 
 
-def test_draw_deck_holds_the_card_and_one_model_instance():
+def test_draw_deck_holds_the_card_and_one_model_instance(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
     card = calibration.model_card(calibration.Draw(1e-3, 0.2e-3, BINARY), LOOP)
-    text = calibration.draw_deck(card, "1.8", "draw_007")
+    deck = calibration.draw_deck(tmp_path, "draw_007", card, 1.62)
+    text = deck.read_text()
+    assert deck.name == "draw_007.sp"
     assert text.splitlines()[0] and not text.startswith("*")
+    assert text.splitlines()[1] == f".include {tmp_path / 'draw_007.card'}"
     assert text.count("\nnmixer ") == 1
-    assert f"+ i_offset={card['i_offset']:.9g}" in text
-    assert "wrdata draw_007 " in text
+    assert f"+ i_offset={card['i_offset']:.9g}" in (tmp_path / "draw_007.card").read_text()
+    assert "\n.param vdd = 1.62\n" in text
+    assert f"\nset stop = {calibration.STOP!r}\n" in text
+    assert f"\nset start = {calibration.SAVED_FROM!r}\n" in text
+    assert f"wrdata {calibration.RECORD_NAME} " in text
+    assert "$ROOT" not in text and "\nasar " in text
     assert "sky130" not in text
 
 
@@ -225,11 +265,3 @@ def test_record_of_the_draw_covers_a_full_budget_search():
     sixteenth = 555e-9 + 15 * 50e-9
     assert calibration.STOP == pytest.approx(sixteenth + calibration.SETTLE + post.RECORD)
     assert calibration.SAVED_FROM < calibration.MUTED_START
-
-
-def test_common_scale_is_taken_out_of_the_unit_sigma():
-    # One instance 3% above the other in every group: all of the spread is in the step
-    found = calibration.common_scale([instance(weights=BINARY), instance(weights=[1.03 * weight for weight in BINARY])])
-    assert found[0] == pytest.approx(math.sqrt(2) * 0.015 * 1.4e-3)
-    assert found[1] == pytest.approx(0, abs=1e-12)
-    assert calibration.spreads([instance(weights=BINARY), instance(weights=[1.03 * w for w in BINARY])]).unit_sigma > 0
