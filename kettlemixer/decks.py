@@ -19,25 +19,48 @@ def environment(name):
     return value
 
 
-def compose(template, folder, includes=(), params=None, name=None):
-    """Write template into folder with includes after its title line and parameters replaced.
+def expand(path):
+    """Lines of a deck file, with every .include of a project file inlined and $ROOT filled in.
 
-    $ROOT and $PDK_ROOT are replaced as signoff does for its own decks, and each
-    entry of params replaces a line '.param NAME = ...' of the template, which must exist.
+    signoff inlines a deck's includes in the same way, so a block of lines that several decks
+    share (the SAR through d_cosim) sits in one file and may itself name $ROOT.
     """
-    text = Path(template).read_text()
-    title, _, body = text.partition("\n")
-    body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment("PDK_ROOT"))
-    lines = body.splitlines()
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines += expand(ROOT / words[1][len("$ROOT/"):])
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def compose(template, folder, includes=(), params=None, name=None):
+    """Write template into folder with includes after its title line and values filled in.
+
+    Project includes are inlined as expand() does and $PDK_ROOT is replaced, as signoff does
+    for its own decks. Each entry of params replaces exactly one line of the template that
+    sets it, '.param NAME = ...' in the netlist or 'set NAME = ...' in the control section.
+    """
+    title, *lines = expand(template)
+    lines = [line.replace("$PDK_ROOT", environment("PDK_ROOT")) for line in lines]
     for key, value in (params or {}).items():
-        matches = [index for index, line in enumerate(lines) if line.split()[:2] == [".param", key]]
+        text = repr(value) if isinstance(value, float) else str(value)
+        matches = [index for index, line in enumerate(lines)
+                   if line.split()[:2] in ([".param", key], ["set", key])]
         if len(matches) != 1:
-            raise DeckError(f"{template}: expected one '.param {key}' line, found {len(matches)}")
-        lines[matches[0]] = f".param {key} = {value!r}"
+            raise DeckError(f"{template}: expected one '.param {key}' or 'set {key}' line, found {len(matches)}")
+        lines[matches[0]] = f"{lines[matches[0]].split()[0]} {key} = {text}"
     head = [title] + [f".include {path}" for path in includes]
     deck = Path(folder) / (name or Path(template).name)
     deck.write_text("\n".join(head + lines) + "\n")
     return deck
+
+
+def card(name, values):
+    """A .model card of the Verilog-A mixer, one parameter a line."""
+    lines = [f".model {name} mixer"] + [f"+ {key}={value:.9g}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
 
 
 def run(deck):

@@ -55,11 +55,6 @@ def third_order(result, impedance, tones):
     return 4 / 3 * fundamental / (ratio * amplitude ** 2 * product)
 
 
-def card(name, values):
-    lines = [f".model {name} mixer"] + [f"+ {key}={value:.9g}" for key, value in values.items()]
-    return "\n".join(lines) + "\n"
-
-
 def model_gain(path):
     """Gain at -40 dBm and P1dB of the model over the conversion bench's five levels."""
     levels, gains = level_gains(path, "model_conversion")
@@ -102,7 +97,7 @@ def main():
     }
     for key, value in parameters.items():
         print(f"model parameter {key}: {value:.6g}")
-    (folder / "mixer_fit.card").write_text(card("mixer_fit", parameters))
+    (folder / "mixer_fit.card").write_text(decks.card("mixer_fit", parameters))
 
     # MODEL RUNS
     model_includes = [str(folder / "mixer_fit.card")]

@@ -22,10 +22,8 @@ def check_log(path):
         raise decks.DeckError(f"{Path(path).name}: {flagged[0]}")
 
 
-def run(folder, name, text):
-    """Write NAME.sp into folder and run it there, failing on an error or a warning of the log."""
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
+def run(deck):
+    """Run a composed deck in its folder, failing on an error or a warning of the log."""
     log = decks.run(deck)
     check_log(log)
     return log

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from kettlemixer import decks
+
 
 def run_deck(folder, text, name="deck.sp"):
     """Write a deck into folder and run it in ngspice batch mode there."""
@@ -28,7 +30,7 @@ def tail(text, lines=30):
 
 def run_cosim_deck(folder, case):
     """Build the SAR's Icarus image, then run a deck from tests/cases that loads it, with
-    $ROOT filled in. Fails the test on a missing tool, a failed build or run, or a log
+    project includes inlined and $ROOT filled in as signoff does. Fails the test on a missing tool, a failed build or run, or a log
     line that reports a problem. Returns the deck's text and the ngspice log."""
     for tool in ("make", "iverilog", "ngspice"):
         if shutil.which(tool) is None:
@@ -42,7 +44,7 @@ def run_cosim_deck(folder, case):
         pytest.fail(f"make rtl succeeded but {COSIM_IMAGE} is missing")
 
     text = case.read_text()
-    (folder / case.name).write_text(text.replace("$ROOT", str(ROOT)))
+    (folder / case.name).write_text("\n".join(decks.expand(case)) + "\n")
     run = subprocess.run(["ngspice", "-b", case.name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "ngspice.log").write_text(log)

@@ -14,13 +14,14 @@ from ngspice_run import run_cosim_deck
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_prelude.sp"
 STARTUP = ROOT / "benches" / "startup.sp"
+BLOCK = ROOT / "benches" / "sar_cosim.spice"
+SMOKE = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 BITS = ("t5", "t4", "t3", "t2", "t1", "t0", "mute", "done", "cclk")
 OUTPUTS = tuple(bit + "_c" for bit in BITS)   # d_cosim's outputs
 GATED = tuple(bit + "_d" for bit in BITS)     # after the gate, into the bridges
 PRELUDE_END = 1e-9        # the prelude leaves d_cosim at about 0.3 ns, the gate opens at 1 ns
 SEARCH_END = 700e-9       # the deck's stop time
-# The lines that gate the SAR's outputs, written out in the start-up deck, the
-# calibration's draw deck and this test's deck.
+# The lines that gate the SAR's outputs, in the SAR block that every deck running it includes.
 GATE_PREFIXES = ("venable ", "aenable ", "ag", ".model gate ")
 
 
@@ -88,12 +89,18 @@ def gate_lines(text):
     return [line.strip() for line in text.splitlines() if line.startswith(GATE_PREFIXES)]
 
 
-def test_gate_is_the_same_in_every_deck_that_runs_the_sar():
-    startup = gate_lines(STARTUP.read_text())
-    assert len(startup) == 12, f"the start-up deck has {len(startup)} gate lines, 12 expected"
-    draw = gate_lines(calibration.draw_deck({"gc": 1.0}, "1.8", "draw_000"))
-    assert draw == startup, "the draw deck's gate differs from the start-up deck's"
-    assert gate_lines(DECK.read_text()) == startup, "this test's gate differs from the start-up deck's"
+def test_every_deck_that_runs_the_sar_includes_its_one_block():
+    gate = gate_lines(BLOCK.read_text())
+    assert len(gate) == 12, f"the SAR block has {len(gate)} gate lines, 12 expected"
+    for deck in (STARTUP, calibration.DRAW, DECK, SMOKE):
+        text = deck.read_text()
+        assert text.count(".include $ROOT/benches/sar_cosim.spice") == 1, f"{deck.name} does not include the SAR block"
+        assert not gate_lines(text) and "d_cosim simulation" not in text, f"{deck.name} writes SAR lines of its own"
+
+
+def test_draw_deck_releases_reset_with_the_startup_deck():
+    release = re.compile(r"^vreset reset 0 pwl\(.*\)$", re.M)
+    assert release.findall(calibration.DRAW.read_text()) == release.findall(STARTUP.read_text())
 
 
 def test_calibration_releases_reset_with_the_startup_deck():

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kettlemixer import mismatch, records
+from kettlemixer import decks, mismatch, records
 
 CASES = Path(__file__).parent / "cases"
 BINARY = [1.4e-3 * 2 ** bit for bit in range(6)]
@@ -125,20 +125,33 @@ def test_a_missing_record_fails(tmp_path):
 
 # DECKS
 
-def test_instance_deck_holds_one_mixer_without_multipliers():
-    text = mismatch.instance_deck("/run/header.spice", "/run/cells.spice", "/project", "/pdk")
+def test_instance_deck_holds_one_mixer_without_multipliers(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    deck = decks.compose(mismatch.INSTANCE, tmp_path, ["/run/header.spice", "/run/cells.spice"],
+                         {"unsolved": mismatch.UNSOLVED})
+    text = deck.read_text()
     lines = text.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert len(re.findall(r"^xdut .* mixer$", text, re.M)) == 1
     assert not re.search(r"\bm\s*=", text)
-    assert "mixer_core.spice" not in text
+    assert "mixer_core.spice" not in text and ".subckt mixer " in text
+    assert "\nset unsolved = 99.0\n" in text
+    codes = [int(code) for code in re.findall(r"^let codes\[\d\] = (\d+)$", text, re.M)]
+    assert codes == list(mismatch.CODES)
 
 
-def test_comparator_deck_repeats_the_comparator():
-    text = mismatch.comparator_deck("/run/header.spice", "/run/cells.spice", "/pdk", 1.2, 800.0)
-    instances = re.findall(r"^xcomp_(\d+) .* comparator$", text, re.M)
+def test_comparator_deck_repeats_the_comparator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    deck = decks.compose(mismatch.COMPARATORS, tmp_path, ["/run/header.spice", "/run/cells.spice"],
+                         {"common": 1.2, "side": 400.0, "trials": mismatch.TRIALS, "span": mismatch.SPAN,
+                          "unsolved": mismatch.UNSOLVED})
+    text = deck.read_text()
+    instances = re.findall(r"^x(\d+) common clock_in vdd probe$", text, re.M)
     assert sorted(map(int, instances)) == list(range(mismatch.INSTANCES))
-    assert ".param side = 400" in text
+    assert f"\nset instances = {mismatch.INSTANCES}\n" in text
+    assert len(re.findall(r"^save x\d+\.if_p x\d+\.if_n x\d+\.comp$", text, re.M)) == mismatch.INSTANCES
+    assert ".param side = 400.0" in text and ".param common = 1.2" in text
+    assert f"\nset trials = {mismatch.TRIALS}\n" in text
     assert not re.search(r"\bm\s*=", text)
 
 

@@ -73,7 +73,7 @@ class Waves:
         times = np.atleast_1d(times)
         total = np.zeros(times.shape, dtype=int)
         for bit in range(6):
-            total += self.high(f"trim{bit}_a", times).astype(int) << bit
+            total += self.high(f"t{bit}_b", times).astype(int) << bit
         return total
 
     def samples(self, start, end):
@@ -97,8 +97,8 @@ def reference_search(offset, step):
 
 
 def phases(waves):
-    releases = waves.edges("rstn_a", rising=True)
-    assertions = waves.edges("rstn_a", rising=False)
+    releases = waves.edges("reset", rising=True)
+    assertions = waves.edges("reset", rising=False)
     result = []
     for release in releases:
         later = assertions[assertions > release]
@@ -147,7 +147,7 @@ def waves(tmp_path_factory):
 # CHECKS
 
 def test_clock_is_20_mhz(waves):
-    period = np.diff(waves.edges("clk_a"))
+    period = np.diff(waves.edges("clock"))
     assert period.size > 50, "too few clock edges in the record"
     assert np.allclose(period, CLOCK_PERIOD, rtol=1e-3), "clock is not 20 MHz"
 
@@ -161,8 +161,8 @@ def test_scenario_covers_both_signs_and_an_abort(waves):
 
 
 def test_reset_holds_midscale_and_mute(waves):
-    assertions = waves.edges("rstn_a", rising=False)
-    releases = waves.edges("rstn_a", rising=True)
+    assertions = waves.edges("reset", rising=False)
+    releases = waves.edges("reset", rising=True)
     assert assertions.size == releases.size and assertions.size > 0
     for start, end in zip(assertions, releases):
         times = waves.samples(start + SETTLE_AFTER_EDGE, end)
@@ -170,16 +170,16 @@ def test_reset_holds_midscale_and_mute(waves):
         codes = waves.code(times)
         assert np.all(codes == MIDSCALE), \
             f"trim leaves {MIDSCALE} during the reset at {start * 1e9:.1f} ns: {sorted(set(codes.tolist()))}"
-        assert np.all(waves.high("mute_a", times)), f"mute drops during the reset at {start * 1e9:.1f} ns"
-        assert not np.any(waves.high("done_a", times)), f"done is high during the reset at {start * 1e9:.1f} ns"
-        assert not np.any(waves.high("comp_clk_a", times)), \
+        assert np.all(waves.high("mute_b", times)), f"mute drops during the reset at {start * 1e9:.1f} ns"
+        assert not np.any(waves.high("done_b", times)), f"done is high during the reset at {start * 1e9:.1f} ns"
+        assert not np.any(waves.high("cclk_b", times)), \
             f"comp_clk runs during the reset at {start * 1e9:.1f} ns"
 
 
 def test_done_within_budget_and_mute_follows(waves):
-    clock_edges = waves.edges("clk_a")
-    done_rises = waves.edges("done_a", rising=True)
-    mute_falls = waves.edges("mute_a", rising=False)
+    clock_edges = waves.edges("clock")
+    done_rises = waves.edges("done_b", rising=True)
+    mute_falls = waves.edges("mute_b", rising=False)
     for start, end in completed(waves):
         rise = done_rises[(done_rises > start) & (done_rises < end)]
         assert rise.size == 1, f"done rose {rise.size} times after the release at {start * 1e9:.1f} ns"
@@ -193,12 +193,12 @@ def test_done_within_budget_and_mute_follows(waves):
         assert abs(fall[0] - rise[0]) < 0.2e-9, "mute does not fall together with done"
 
         held = waves.samples(rise[0] + SETTLE_AFTER_EDGE, end)
-        assert np.all(waves.high("done_a", held)) and not np.any(waves.high("mute_a", held))
+        assert np.all(waves.high("done_b", held)) and not np.any(waves.high("mute_b", held))
 
 
 def test_search_sequence_and_final_code(waves):
-    comp_clock_rises = waves.edges("comp_clk_a", rising=True)
-    done_rises = waves.edges("done_a", rising=True)
+    comp_clock_rises = waves.edges("cclk_b", rising=True)
+    done_rises = waves.edges("done_b", rising=True)
     for start, end in completed(waves):
         offset = float(waves.value("v0", start))
         trials, final = reference_search(offset, waves.step)
@@ -216,11 +216,11 @@ def test_search_sequence_and_final_code(waves):
 
 
 def test_comp_clk_only_during_search(waves):
-    rises = waves.edges("comp_clk_a", rising=True)
+    rises = waves.edges("cclk_b", rising=True)
     assert rises.size > 0, "comp_clk never toggled"
-    assert not np.any(waves.high("clk_a", rises + 1e-9)), "comp_clk is high while clk is high"
+    assert not np.any(waves.high("clock", rises + 1e-9)), "comp_clk is high while clk is high"
 
-    done_rises = waves.edges("done_a", rising=True)
+    done_rises = waves.edges("done_b", rising=True)
     searching = np.zeros(rises.shape, dtype=bool)
     for start, end in phases(waves):
         finish = done_rises[(done_rises > start) & (done_rises < end)]
@@ -230,7 +230,7 @@ def test_comp_clk_only_during_search(waves):
             count = np.count_nonzero((rises > start) & (rises < stop))
             assert count == 6, f"comp_clk pulsed {count} times in the search after {start * 1e9:.1f} ns"
             after = waves.samples(stop + SETTLE_AFTER_EDGE, end)
-            assert not np.any(waves.high("comp_clk_a", after)), \
+            assert not np.any(waves.high("cclk_b", after)), \
                 f"comp_clk is not low after done at {stop * 1e9:.1f} ns"
     assert np.all(searching), \
         f"comp_clk pulses outside a search at {rises[~searching] * 1e9} ns"
