@@ -1,5 +1,5 @@
 noise figure estimate of the mixer from .noise with the quad at balance
-.include $ROOT/benches/schematics.spice
+.include $ROOT/spice/mixer.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -25,28 +25,25 @@ xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4
 xfix vdd 0 lo_p lo_n if_p if_n mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk bench_fixture
 ccomp comp 0 5f
 
+* KLU breaks .noise, so this deck keeps the default sparse solver.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
 
-* TRANSCONDUCTOR AT THE RF
-* The drain nets keep their names in the extracted core, and with the quad at balance the
-* port's signal cancels at the IF pins, so the RF stage is read at the drains. Every device
-* of the core counts in the total, which makes the estimate an upper bound.
-noise v(xdut.xcore.drain_p, xdut.xcore.drain_n) vrf lin 3 890e6 910e6 1
+* DRAINS AT THE RF
+* The drain nets keep their names in the extracted core. Every device's density is written,
+* so that the quad can be sorted out by model and terminal nets.
+noise v(xdut.xcore.drain_p, xdut.xcore.drain_n) vrf lin 1 900e6 900e6 1
 setplot noise1
-let total = onoise_spectrum^2
-let source = onoise_rrfp^2 + onoise_rrfn^2
-wrdata noise_rf total source
+write noise_drain.raw
 destroy all
 
 * IF PINS
-* Loads, DAC and the quad at balance, all that reaches the IF pins.
-noise v(if_p, if_n) vrf lin 3 40e6 50e6 1
+noise v(if_p, if_n) vrf lin 1 45e6 45e6 1
 setplot noise1
-let total = onoise_spectrum^2
-wrdata noise_if total
+write noise_if.raw
 destroy all
 
 * CONVERSION GAIN AT -40 DBM

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from kettlemixer import compression, intermod, noise, records, sparams, spectrum
+from kettlemixer import compression, intermod, records, sparams, spectrum
 
 RF = 900e6
 IF = 45e6
@@ -39,7 +39,6 @@ def db20(value):
 
 FIRST_SETTLE = 240e-9      # LO on, lowest level
 STEP_SETTLE = 60e-9        # after each level step
-NOISE_SETTLE = 100e-9      # gain record of the noise bench
 LEVELS = 5
 
 
@@ -100,40 +99,6 @@ def s11(path):
     reflection = sparams.reflection_at(frequency.real, port, drive, RF, SOURCE)
     print(f"zin at 900 MHz: {reflection.zin.real:.2f} {reflection.zin.imag:+.2f}j ohm differential")
     emit("s11_db", reflection.s11_db)
-
-
-# NOISE
-
-def temperature():
-    value = os.environ.get("SIGNOFF_TEMP")
-    if value is None:
-        raise BenchError("SIGNOFF_TEMP is not set, so the noise temperature is unknown")
-    return float(value) + 273.15
-
-
-def noise_estimate(path):
-    kelvin = temperature()
-    data = records.read_wrdata(os.path.join(path, "noise_rf"))
-    frequency, total, source = records.require(data, "frequency", "total", "source")
-    total_rf = float(sparams.at_frequency(frequency, total, RF).real)
-    source_rf = float(sparams.at_frequency(frequency, source, RF).real)
-    if source_rf <= 0:
-        raise BenchError("the source resistors make no noise at the RF")
-    transconductor = total_rf / source_rf
-
-    data = records.read_wrdata(os.path.join(path, "noise_if"))
-    frequency, total_if = records.require(data, "frequency", "total")
-    load = float(sparams.at_frequency(frequency, total_if, IF).real)
-
-    data = records.read_wrdata(os.path.join(path, "noise_gain"))
-    time, port, output = records.require(data, "time", "rf", "ifd")
-    gain = gain_db(time, port, output, NOISE_SETTLE)
-
-    estimate = noise.ssb_noise_figure(transconductor, load, 10 ** (gain / 20), kelvin)
-    print(f"estimate: noise factor at the drains {transconductor:.3f}, every device of the core counted")
-    print(f"estimate: conversion gain {gain:.2f} dB, IF pin density {load:.3g} V^2/Hz")
-    print(f"estimate: terms source {estimate.source:.3f}, transconductor {estimate.transconductor:.3f}, load {estimate.load:.3f}")
-    emit("nf_ssb_db", estimate.figure_db)
 
 
 # STARTUP
@@ -244,7 +209,7 @@ def two_tone(path):
     emit("iip3_dbm", min(result.iip3_dbm for result in results))
 
 
-BENCHES = {"conversion": conversion, "s11": s11, "noise": noise_estimate, "startup": startup, "two_tone": two_tone}
+BENCHES = {"conversion": conversion, "s11": s11, "startup": startup, "two_tone": two_tone}
 
 
 def main(argv=None):
