@@ -1,5 +1,6 @@
 comparator input offset at the IF common mode of the mixer, by successive approximation
 .include $ROOT/benches/schematics.spice
+.include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The offset is v(if_p) - v(if_n) at the comparator's pins at which comp flips.
@@ -8,15 +9,10 @@ comparator input offset at the IF common mode of the mixer, by successive approx
 .param inject = 0
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT QUIET, 50 OHM A SIDE
-rrfp rf_p 0 50
-rrfn rf_n 0 50
+xport rf_p rf_n 0 rf_source amplitude=0
 
 * LO AT BALANCE
 vlop losp 0 0

@@ -22,3 +22,24 @@ xck low vss vss vdd vdd comp_clk sky130_fd_sc_hd__buf_1
 rifl if_p if_n 2k noisy=0
 cifl if_p if_n 1p
 .ends bench_fixture
+
+.subckt bench_supply vdd iref vss
+* SUPPLY AND REFERENCE
+* The reference current has a bench supply of its own, so its power is never counted.
+* Benches read the supply current as i(v.xsupply.vsupply) and the source node as xsupply.supply.
+vsupply supply vss {vdd}
+rsupply supply vdd 0.5
+cdecap vdd vss 100p
+vreference refsupply vss {vdd}
+iref refsupply iref 100u
+.ends bench_supply
+
+.subckt rf_source rf_p rf_n vss amplitude=4.4721m
+* RF PORT, 50 OHM A SIDE
+* amplitude is the open-circuit peak of a side at 900 MHz: 4.4721 mV is -40 dBm available
+* to the 100 ohm port, and 0 leaves the port quiet behind its 50 ohm.
+vrfp rfsp vss dc 0 sin(0 {amplitude} 900e6)
+vrfn rfsn vss dc 0 sin(0 {-amplitude} 900e6)
+rrfp rfsp rf_p 50
+rrfn rfsn rf_n 50
+.ends rf_source

@@ -1,19 +1,13 @@
 mute leak, LO ripple and IF impedance of the mixer in the start-up stimulus
 .include $ROOT/spice/mixer.spice
+.include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, -40 DBM THROUGHOUT
-vrfp rfsp 0 dc 0 sin(0 4.4721m 900e6)
-vrfn rfsn 0 dc 0 sin(0 -4.4721m 900e6)
-rrfp rfsp rf_p 50
-rrfn rfsn rf_n 50
+xport rf_p rf_n 0 rf_source
 
 * LO, 0.6 V PEAK DIFFERENTIAL OPEN CIRCUIT, 50 OHM A SIDE
 vlop losp 0 dc 0 sin(0 0.3 855e6)

@@ -4,11 +4,7 @@ noise figure estimate of the mixer from .noise with the quad at balance
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, ONE FLOATING SOURCE, 50 OHM A SIDE
 * A single source lets .noise refer every contributor to the 100 ohm port. The

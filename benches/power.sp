@@ -4,18 +4,10 @@ supply power of the mixer in normal operation
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
-* The reference current comes from its own bench supply, so its power is not counted.
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, -40 DBM
-vrfp rfsp 0 dc 0 sin(0 4.47m 900e6)
-vrfn rfsn 0 dc 0 sin(0 -4.47m 900e6)
-rrfp rfsp rf_p 50
-rrfn rfsn rf_n 50
+xport rf_p rf_n 0 rf_source
 
 * MIXER
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer
@@ -27,12 +19,12 @@ ccomp comp 0 5f
 .option klu
 .control
 set num_threads=1
-save i(vsupply) supply
+save i(v.xsupply.vsupply) xsupply.supply
 tran 20p 284.5n 0 20p
 
 * Two coherent records of 22.222 ns after 240 ns of settling with the LO on
-meas tran supply_current avg i(vsupply) from=240n to=284.4444n
-meas tran supply_voltage avg v(supply) from=240n to=284.4444n
+meas tran supply_current avg i(v.xsupply.vsupply) from=240n to=284.4444n
+meas tran supply_voltage avg v(xsupply.supply) from=240n to=284.4444n
 let power = -supply_current * supply_voltage * 1000
 echo "power_mw = $&power"
 .endc

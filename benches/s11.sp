@@ -4,11 +4,7 @@ input reflection of the mixer with the LO held at balance
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, 1 V DIFFERENTIAL OPEN CIRCUIT, 50 OHM A SIDE
 vrfp rfsp 0 dc 0 ac 0.5

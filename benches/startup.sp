@@ -1,5 +1,6 @@
 start-up calibration and conversion of the whole mixer with the SAR logic
 .include $ROOT/benches/schematics.spice
+.include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY RAMP AND REFERENCE
@@ -11,10 +12,7 @@ vreference refsupply 0 dc {vdd} pwl(0 0 50n {vdd})
 iref refsupply iref dc 100u pwl(0 0 50n 100u)
 
 * RF PORT, -40 DBM THROUGHOUT
-vrfp rfsp 0 dc 0 sin(0 4.472m 900e6)
-vrfn rfsn 0 dc 0 sin(0 -4.472m 900e6)
-rrfp rfsp rf_p 50
-rrfn rfsn rf_n 50
+xport rf_p rf_n 0 rf_source
 
 * LO, 0.6 V PEAK DIFFERENTIAL OPEN CIRCUIT, 50 OHM A SIDE
 vlop losp 0 dc 0 sin(0 0.3 855e6)

@@ -1,5 +1,6 @@
 trim DAC group weights and balance offset of the mixer at DC
 .include $ROOT/benches/schematics.spice
+.include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param bit0 = 0
@@ -10,14 +11,10 @@ trim DAC group weights and balance offset of the mixer at DC
 .param bit5 = 1
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT QUIET, 50 OHM A SIDE
-rrfp rf_p 0 50
-rrfn rf_n 0 50
+xport rf_p rf_n 0 rf_source amplitude=0
 
 * LO AT BALANCE
 * Both LO pins reach the quad through MIMs, so at DC the quad gates sit at vb_lo whatever

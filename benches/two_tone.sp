@@ -10,11 +10,7 @@ two-tone intermodulation of the mixer at 900 and 905 MHz
 .param second = 1
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, TWO TONES, 50 OHM A SIDE
 * Each tone has the envelope's open-circuit amplitude a side, so its available power is

@@ -1,16 +1,13 @@
 balance offset, trim DAC group weights and IF resistance of one mismatched mixer
 .include $ROOT/spice/mixer.spice
+.include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT QUIET AND LO AT BALANCE, 50 OHM A SIDE
-rrfp rf_p 0 50
-rrfn rf_n 0 50
+xport rf_p rf_n 0 rf_source amplitude=0
 vlop losp 0 0
 vlon losn 0 0
 rlop losp lo_p 50
@@ -45,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set unsolved = 99
-save supply if_p if_n
+save xsupply.supply if_p if_n
 
 * CODES
 * Code 32, each bit toggled, 0 and 32 again. The sources are altered and the circuit is never
@@ -64,7 +61,7 @@ let codes[7] = 32
 let ifd = vector(8) * 0 + $unsolved
 let rail = 0
 op
-let const.rail = v(supply)
+let const.rail = v(xsupply.supply)
 destroy all
 let index = 0
 while index < 8

@@ -4,17 +4,10 @@ conversion gain of the whole mixer at -40 dBm
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, -40 DBM, 50 OHM A SIDE
-vrfp rfsp 0 dc 0 sin(0 4.4721m 900e6)
-vrfn rfsn 0 dc 0 sin(0 -4.4721m 900e6)
-rrfp rfsp rf_p 50
-rrfn rfsn rf_n 50
+xport rf_p rf_n 0 rf_source
 
 * MIXER
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer

@@ -8,17 +8,10 @@ conversion transconductance of the mixer into IF pins held at their operating po
 .param hold_n = 0
 
 * SUPPLY AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-cdecap vdd 0 100p
-vreference refsupply 0 {vdd}
-iref refsupply iref 100u
+xsupply vdd iref 0 bench_supply
 
 * RF PORT, -40 DBM, 50 OHM A SIDE
-vrfp rfsp 0 dc 0 sin(0 4.4721m 900e6)
-vrfn rfsn 0 dc 0 sin(0 -4.4721m 900e6)
-rrfp rfsp rf_p 50
-rrfn rfsn rf_n 50
+xport rf_p rf_n 0 rf_source
 
 * MIXER
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref mute trim0 trim1 trim2 trim3 trim4 trim5 comp_clk comp mixer
