@@ -54,7 +54,10 @@ tables: venv
 # The whole mixer with the SAR logic at the typical corner, on the two fixed-seed mismatch
 # draws of the extracted core that CI runs, so the search has a real offset to trim.
 run: all
-	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2
+	@echo "make run: the whole mixer with the SAR through d_cosim at tt, on two mismatch draws of the"
+	@echo "extracted core, comparator and mute (the startup bench). About 7 minutes on two cores; the"
+	@echo "offsets before and after the trim and the gain after it are printed at the end."
+	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2 -j 2
 
 # SAR THROUGH THE STOCK FLOW
 # The same script is the flow bench of signoff/mixer.toml. Here it works in
@@ -95,7 +98,8 @@ two_tone: all build/two_tone.toml
 
 # CROSSINGS OF THE RANGES
 # Outside CI: each block's shortest bench at the corners that the ranges allow
-# beside the three sign-off corners.
+# beside the three sign-off corners. The comparator and trim benches run on the
+# 30 mismatch samples of their rows, the others once with no mismatch.
 build/crossings.toml: signoff/mixer.toml benches/crossings.toml
 	@mkdir -p $(@D)
 	cat $^ > $@
@@ -104,7 +108,8 @@ CROSSINGS   := ss_cold_rlow ff_hot_lowv ss_hot_lowv ff_cold_rhigh
 
 crossings: all build/crossings.toml
 	@for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim build/crossings.toml conversion s11 power comparator trim --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	  $(SIGNOFF) sim build/crossings.toml conversion s11 power --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	  $(SIGNOFF) sim build/crossings.toml comparator trim --corner $$corner --out build/crossings/$$corner-samples || exit 1; \
 	done
 
 clean: clean-rtl
