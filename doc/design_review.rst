@@ -7,6 +7,7 @@ below was shown with a failing case. The tables keep the case, its
 severity, what was changed and where it is covered now. The numbers 1 to 14
 are those of the plan's review. Two cases from a later reading of the plan
 are lettered A and B, and the review of the first cut is lettered C to G.
+Findings 15 to 22 come from the third round, after the core was drawn.
 
 Plan review
 -----------
@@ -170,10 +171,10 @@ Second round, after the first cut
        devices, replaces its blocks.
      - high
      - Every bench instantiates the core through its pins and names no
-       device of it. The noise estimate counts every device of the core.
-       Its RF stage is read at the ``drain_p`` and ``drain_n`` nets, which
-       keep their schematic names in the extracted netlist, because with
-       the quad at balance the port's signal cancels at the IF pins.
+       device of it. The noise bench reads the RF stage at the ``drain_p``
+       and ``drain_n`` nets, which keep their schematic names in the
+       extracted netlist, and sorts devices by model and terminal nets,
+       never by instance name (finding 18).
      - Every row of ``signoff/mixer.toml`` runs on the extracted core. The
        ``model`` and ``calibration`` benches take every parameter through
        the core's pins, and the loop deck reads the LO ripple at the
@@ -260,3 +261,92 @@ Review of the first cut
      - low
      - ``make run`` runs the start-up bench on two seeded mismatch draws.
      - ``make run``.
+
+Third round, after the drawn core
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The DAC step missed its 1.5 mV row at ff, -20 C, 1.98 V with high
+       resistors and capacitors on 7 of 30 draws of the extracted core
+       (worst 1.654 mV), while the crossings had been run on one draw with
+       no mismatch.
+     - medium
+     - The DAC's reference current fell by 11% (the PMOS that feeds it
+       from 13.5 to 12 um), so a unit carries 1.78 uA. The crossing is a
+       corner of ``signoff/mixer.toml`` (``ff_cold_rhigh``), because no
+       sign-off corner at another supply gives the same step: ss_cold at
+       1.98 V gave 5% less on the same 30 draws.
+     - Rows ``trim_step_fast_cold``, ``trim_carry_fast_cold`` and
+       ``trim_headroom_fast_cold`` on 30 samples in CI; ``make crossings``
+       runs the comparator and trim benches on samples at every crossing.
+   * - 16
+     - The printed noise figure counted the quad twice, each time at the
+       worst point of its cycle, so it read 12.9 to 13.5 dB where the
+       specification's estimate is about 9 dB.
+     - medium
+     - The ``noise`` bench sorts ngspice's per-device densities and leaves
+       the quad out of ``nf_ssb_db``. It prints a cycle average on the
+       schematic core (``nf_cycle_db``) and the balance ceiling beside it.
+     - ``noise_figure`` at every corner; tests of the formula on known
+       contributions in ``tests/test_noise.py``.
+   * - 17
+     - A DAC reference that tracks the loads would raise the step at
+       ff_hot, where the loads are lowest.
+     - high (for that option)
+     - Not taken. The unit current is lowered instead (finding 15).
+     - ``trim_step`` at the three corners and at the crossing.
+   * - 18
+     - A sort of the quad by "drain on an IF pin" finds half of it, because
+       Magic writes drain and source in either order.
+     - medium
+     - A quad device is an ``nfet_01v8_lvt`` with either diffusion terminal
+       on an IF pin, and the bench fails unless the quad sums to 256 um.
+     - Sort cases in ``tests/cases/noise_sort_source.sp`` and
+       ``noise_sort_drain.sp``; the width check in every run.
+   * - 19
+     - Once the comparator is drawn, the schematic patch
+       ``comparator_unit_missing`` no longer changes what
+       ``signoff/mixer.toml`` simulates.
+     - high
+     - The fault is a patch of ``layout/comparator.py`` that leaves one
+       input unit undrawn, rebuilt by ``make layout``.
+     - The ``faults`` check of ``signoff/mixer.toml``.
+   * - 20
+     - A configuration that lists one drawn block left the rest of the
+       circuit undefined, and S11 on the schematic core reads kinder than
+       on the extracted one.
+     - medium
+     - Every deck includes ``benches/schematics.spice``, and signoff drops
+       the copies of the cells that a configuration supplies.
+       ``signoff/rf_mute.toml`` lists the core with its layout;
+       ``signoff/comparator.toml`` feeds the drawn comparator from the whole
+       mixer with the schematic core, and says why.
+     - ``mute_s11``, ``comparator_drawn_offset`` and the rows of
+       ``signoff/mixer.toml``.
+   * - 21
+     - A fresh clone on a slower machine of the same kind took 49.8 minutes
+       where the recording machine took 23.5.
+     - medium
+     - Each bench's time-out is at least 2.5 times its longest measured
+       run, and the CPU of each check is recorded beside the wall time.
+     - The CI runs in ``doc/notes/ci_runs.rst``.
+   * - 22
+     - The calibration draws pooled each instance's scale into the unit
+       spread, which made the top carry's error about three times too
+       wide.
+     - low
+     - Each draw takes its step from the instances' step spread and its
+       units' spread about that step from the unit sigma with each
+       instance's step divided out.
+     - ``residual_offset``; the split is tested on instances of a known
+       scale in ``tests/test_calibration.py``.
+
