@@ -84,10 +84,11 @@ signoff: all
 
 ci: check signoff
 
-# TWO TONES ON THE EXTRACTED CORE
-# Outside CI: about 10 minutes a corner. The configuration is the core's own
-# with the two-tone bench added, written into build/.
-build/two_tone.toml: signoff/mixer_core.toml benches/two_tone.toml
+# TWO TONES ON THE EXTRACTED CELLS
+# Outside CI: about 10 minutes a corner. The configuration is the mixer's, which
+# lists every drawn cell with its layout, with the two-tone bench added, written
+# into build/.
+build/two_tone.toml: signoff/mixer.toml benches/two_tone.toml
 	@mkdir -p $(@D)
 	cat $^ > $@
 

@@ -35,14 +35,43 @@ def expand(path):
     return lines
 
 
+def defined(path):
+    """Names of the subcircuits that a netlist file defines."""
+    names = set()
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def drop(lines, names):
+    """lines without the subcircuits named in names, as signoff drops a deck's copies of its cells."""
+    kept, skipping = [], False
+    for line in lines:
+        words = line.split()
+        if not skipping and len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        elif skipping and words[:1] and words[0].lower() == ".ends":
+            skipping = False
+        elif not skipping:
+            kept.append(line)
+    if skipping:
+        raise DeckError("a dropped subcircuit has no .ends")
+    return kept
+
+
 def compose(template, folder, includes=(), params=None, name=None):
     """Write template into folder with includes after its title line and values filled in.
 
-    Project includes are inlined as expand() does and $PDK_ROOT is replaced, as signoff does
-    for its own decks. Each entry of params replaces exactly one line of the template that
-    sets it, '.param NAME = ...' in the netlist or 'set NAME = ...' in the control section.
+    Project includes are inlined as expand() does and $PDK_ROOT is replaced, and every
+    subcircuit that an include defines is dropped from the template's own lines, as signoff
+    does for its own decks. Each entry of params replaces exactly one line of the template
+    that sets it, '.param NAME = ...' in the netlist or 'set NAME = ...' in the control section.
     """
     title, *lines = expand(template)
+    supplied = set().union(*(defined(path) for path in includes))
+    lines = drop(lines, supplied)
     lines = [line.replace("$PDK_ROOT", environment("PDK_ROOT")) for line in lines]
     for key, value in (params or {}).items():
         text = repr(value) if isinstance(value, float) else str(value)

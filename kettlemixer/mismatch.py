@@ -12,8 +12,8 @@ CODES = (32, 33, 34, 36, 40, 48, 0, 32)
 UNSOLVED = 99.0            # V, left in a record where an operating point failed
 
 # COMPARATOR SEARCH
-SPAN = 0.02                # V either side of zero at the pins
-TRIALS = 12
+SPAN = 0.08                # V either side of zero at the pins, wide enough for a systematic offset
+TRIALS = 14
 EDGE = 2 * SPAN / 2 ** TRIALS
 
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from kettlemixer import compression, decks, intermod, loop, records, spectrum
-from kettlemixer.post import BenchError, emit, gain_db, level_gains, two_tone_results
+from kettlemixer.post import GAIN_START, BenchError, emit, gain_db, level_gains, two_tone_results
 
 BENCHES = decks.ROOT / "benches" / "model"
 RF = 900e6
@@ -14,7 +14,6 @@ IF = 45e6
 RECORD = 1 / IF
 SOURCE = 100.0                     # differential port, ohm
 TRANSCONDUCTANCE_START = 20e-9
-GAIN_START = 40e-9
 
 # Transistor two-tone of the fit, and the model's two-tone
 FIT_TONES = (900e6, 915e6)
@@ -67,8 +66,8 @@ def main():
     vdd = float(decks.environment("SIGNOFF_VDD"))
 
     # TRANSISTOR RUNS ON THE CORE'S PINS
-    for name in ("transconductance", "intermod", "gain"):
-        decks.run(decks.compose(BENCHES / f"{name}.sp", folder, includes))
+    for deck in (BENCHES / "transconductance.sp", BENCHES / "intermod.sp", decks.ROOT / "benches" / "gain.sp"):
+        decks.run(decks.compose(deck, folder, includes))
     decks.run(decks.compose(decks.ROOT / "benches" / "loop.sp", folder, includes))
 
     gc = transconductance(folder)

@@ -78,6 +78,15 @@ def level_gains(path, name):
     return levels, gains
 
 
+GAIN_START = 40e-9         # LO on before the gain bench's record
+
+
+def gain(path):
+    """Conversion gain at -40 dBm from the one record of the gain bench."""
+    data = records.read_wrdata(os.path.join(path, "gain"))
+    emit("cg_db", gain_db(*records.require(data, "time", "rf", "ifd"), GAIN_START))
+
+
 def conversion(path):
     levels, gains = level_gains(path, "conversion")
     for level, gain in zip(levels, gains):
@@ -209,7 +218,7 @@ def two_tone(path):
     emit("iip3_dbm", min(result.iip3_dbm for result in results))
 
 
-BENCHES = {"conversion": conversion, "s11": s11, "startup": startup, "two_tone": two_tone}
+BENCHES = {"conversion": conversion, "gain": gain, "s11": s11, "startup": startup, "two_tone": two_tone}
 
 
 def main(argv=None):

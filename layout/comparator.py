@@ -1,8 +1,8 @@
 import gdstk
 
-from devices import (CAPM_MET3, IMPLANT_ENCLOSURE, LICON, LICON_SIZE, LICON_SPACE, LICON_TAP_END, MET2, MET3, MET4, METAL,
-                     NSDM, NWELL, PSDM, RES_HEAD, TAP, cuts, finger_row, high_po_bars, label, mim, picture, rect, snap,
-                     stack, stack_at)
+from devices import (CAPM_MET3, IMPLANT_ENCLOSURE, LICON, LICON_SIZE, LICON_SPACE, LICON_TAP_END, MET2, MET3,
+                     MET4, METAL, NSDM, NWELL, PSDM, RES_HEAD, TAP, cuts, finger_row, high_po_bars, label,
+                     main, mim, rect, snap, stack, stack_at)
 
 
 # SIZES
@@ -323,17 +323,4 @@ def build():
 
 
 if __name__ == "__main__":
-    import argparse
-    from pathlib import Path
-
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/layout/comparator.gds")
-    parser.add_argument("--png")
-    arguments = parser.parse_args()
-    library, cell = build()
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(arguments.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"comparator {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if arguments.png:
-        picture(cell, arguments.png, dpi=80)
+    main(build, "comparator")

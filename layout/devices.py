@@ -471,3 +471,23 @@ def picture(cell, path, dpi=150):
     figure.tight_layout()
     figure.savefig(path, dpi=dpi)
     plt.close(figure)
+
+
+# COMMAND LINE
+
+def main(build, name):
+    """Writes the cell that build() draws to --out, and its picture to --png if asked."""
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=f"build/layout/{name}.gds")
+    parser.add_argument("--png")
+    arguments = parser.parse_args()
+    library, cell = build()
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{name} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    if arguments.png:
+        picture(cell, arguments.png)

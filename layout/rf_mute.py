@@ -1,6 +1,6 @@
 import gdstk
 
-from devices import MET1, MET2, MET3, MET4, VIA1, Row, finger_row, label, picture, rect, snap, stack
+from devices import MET1, MET2, MET3, MET4, VIA1, Row, finger_row, label, main, rect, snap, stack
 
 
 # SIZES
@@ -199,17 +199,4 @@ def centre_height(box):
 
 
 if __name__ == "__main__":
-    import argparse
-    from pathlib import Path
-
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/layout/rf_mute.gds")
-    parser.add_argument("--png")
-    arguments = parser.parse_args()
-    library, cell = build()
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(arguments.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"rf_mute {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if arguments.png:
-        picture(cell, arguments.png)
+    main(build, "rf_mute")

@@ -127,11 +127,13 @@ def test_a_missing_record_fails(tmp_path):
 
 def test_instance_deck_holds_one_mixer_without_multipliers(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    deck = decks.compose(mismatch.INSTANCE, tmp_path, ["/run/header.spice", "/run/cells.spice"],
-                         {"unsolved": mismatch.UNSOLVED})
+    includes = [tmp_path / "header.spice", tmp_path / "cells.spice"]
+    for path in includes:
+        path.write_text("* stand-in\n")
+    deck = decks.compose(mismatch.INSTANCE, tmp_path, includes, {"unsolved": mismatch.UNSOLVED}, name="deck.sp")
     text = deck.read_text()
     lines = text.splitlines()
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[1:3] == [f".include {path}" for path in includes]
     assert len(re.findall(r"^xdut .* mixer$", text, re.M)) == 1
     assert not re.search(r"\bm\s*=", text)
     assert "mixer_core.spice" not in text and ".subckt mixer " in text
@@ -142,9 +144,12 @@ def test_instance_deck_holds_one_mixer_without_multipliers(tmp_path, monkeypatch
 
 def test_comparator_deck_repeats_the_comparator(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    deck = decks.compose(mismatch.COMPARATORS, tmp_path, ["/run/header.spice", "/run/cells.spice"],
+    includes = [tmp_path / "header.spice", tmp_path / "cells.spice"]
+    for path in includes:
+        path.write_text("* stand-in\n")
+    deck = decks.compose(mismatch.COMPARATORS, tmp_path, includes,
                          {"common": 1.2, "side": 400.0, "trials": mismatch.TRIALS, "span": mismatch.SPAN,
-                          "unsolved": mismatch.UNSOLVED})
+                          "unsolved": mismatch.UNSOLVED}, name="deck.sp")
     text = deck.read_text()
     instances = re.findall(r"^x(\d+) common clock_in vdd probe$", text, re.M)
     assert sorted(map(int, instances)) == list(range(mismatch.INSTANCES))

@@ -159,3 +159,29 @@ def test_startup_fails_when_the_muted_record_overlaps_the_first_trial(tmp_path, 
     monkeypatch.setattr(post, "AFTER_RELEASE", 180e-9)
     with pytest.raises(post.BenchError, match="first trial"):
         post.startup(str(tmp_path))
+
+
+# GAIN
+
+def gain_record(path, gain_db, stop=62.3e-9):
+    time = np.arange(0, stop, 10e-12)
+    port = 8.9442e-3 * np.sin(2 * np.pi * post.RF * time)
+    output = 8.9442e-3 * 10 ** (gain_db / 20) * np.cos(2 * np.pi * post.IF * time + 0.3) + 1.5e-3
+    write(path / "gain", ["time", "rf", "ifd"], [time, port, output])
+
+
+def test_gain_of_a_known_record(tmp_path, capsys):
+    gain_record(tmp_path, 12.0)
+    post.gain(str(tmp_path))
+    assert figures(capsys)["cg_db"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_gain_of_a_record_that_ends_before_its_record_fails(tmp_path):
+    gain_record(tmp_path, 12.0, stop=55e-9)
+    with pytest.raises(ValueError, match="leaves the record"):
+        post.gain(str(tmp_path))
+
+
+def test_gain_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        post.gain(str(tmp_path))

@@ -50,8 +50,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set instances = 16
-set trials = 12
-set span = 0.02
+set trials = 14
+set span = 0.08
 set unsolved = 99
 save supply
 save x0.if_p x0.if_n x0.comp
