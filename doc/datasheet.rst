@@ -10,15 +10,16 @@ res_high_po resistors. A 6-bit current DAC at the loads, set at start-up by
 a SAR clocked at 20 MHz, trims the differential IF offset while the RF port
 is muted.
 
-The core (transconductor, quad, loads, tail bias and trim DAC) is drawn,
-and every transistor figure below is simulated with its extracted layout
-(capacitance only) unless a column says otherwise. The match, the
-degeneration coils, the mute and the comparator stay schematic. Unless a
+Three cells are drawn: the core (transconductor, quad, loads, tail bias
+and trim DAC), the comparator and the RF mute. Every transistor figure
+below is simulated with all three extracted from their layouts
+(capacitance only) unless a column says otherwise. The match and the
+degeneration coils are lumped models outside the drawn cells. Unless a
 line names another run, the figures come from the release run of
-2026-12-25 at commit 5fc39b6, ``signoff run --release`` on
-``signoff/mixer.toml`` and ``signoff/mixer_core.toml``. They are
-simulations, not measurements. The plots are drawn by ``python -m
-kettlemixer.plots build/signoff/mixer`` from the records of that run.
+2026-12-25 at commit ce826c2, ``signoff run --release`` on the four
+configurations in ``signoff/``. They are simulations, not measurements.
+The plots are drawn by ``python -m kettlemixer.plots build/signoff/mixer``
+from the records of that run.
 
 Block diagram
 -------------
@@ -74,10 +75,10 @@ Performance
 -----------
 
 Each cell gives tt, ss_cold and ff_hot in that order. The schematic column
-simulates the core's netlist as drawn, without parasitics (``signoff sim
-... --schematic`` on 2026-12-25 at commit 64c044d). The extracted column
-simulates the core extracted from its layout, and the model column the
-Verilog-A model fitted at the same corner.
+simulates every cell as drawn, without parasitics (``signoff sim signoff/mixer.toml conversion s11 noise power --schematic`` at commit ce826c2 on 2026-12-25). The
+extracted column simulates the core, the comparator and the mute extracted
+from their layouts, and the model column the Verilog-A model fitted at the
+same corner.
 
 .. list-table::
    :header-rows: 1
@@ -89,71 +90,108 @@ Verilog-A model fitted at the same corner.
      - model
      - limit
    * - conversion gain (dB)
-     - 13.41, 13.46, 12.17
-     - 12.79, 12.60, 11.97
-     - 12.71, 12.55, 11.89
+     - 13.38, 13.54, 12.02
+     - 12.56, 12.32, 11.86
+     - 12.49, 12.29, 11.77
      - at least 8
    * - input P1dB (dBm)
-     - -13.9, -14.7, -13.0
-     - -14.2, -14.7, -13.3
-     - -14.6, -14.7, -14.3
+     - -13.8, -14.7, -13.0
+     - -14.3, -14.7, -13.4
+     - -14.6, -14.6, -14.2
      - at least -21
    * - IIP3 (dBm)
      -
-     - -4.92, -4.95, -4.62
-     - -4.79, -4.86, -4.45
+     - -4.83, -4.83, -4.54
+     - -4.72, -4.77, -4.40
      - at least -10
    * - S11 at 900 MHz (dB)
-     - -20.4, -16.5, -15.5
-     - -17.8, -12.9, -24.9
+     - -19.0, -17.3, -14.0
+     - -16.4, -12.1, -25.7
      -
      - at most -10
-   * - SSB noise figure, upper bound (dB)
-     - 12.5, 12.9, 12.7
-     - 12.9, 13.5, 12.9
+   * - SSB noise figure, the specification's estimate (dB)
+     - 8.38, 8.70, 8.49
+     - 8.83, 9.28, 8.75
      -
      - at most 12 (stretch)
    * - power (mW)
-     - 4.91
-     - 4.91
+     - 4.89
+     - 4.89
      -
      - at most 8 (tt)
    * - comparator offset sigma (mV)
      -
-     - 1.00, 0.96, 1.08
+     - 0.60, 0.59, 0.68
      -
      - at most 2
    * - model gain error (dB)
      -
      -
-     - -0.08, -0.05, -0.08
+     - -0.07, -0.04, -0.08
      - within 1
 
 The model gain error is the model's gain at -40 dBm less that of a separate
 transistor run of the whole mixer at the same corner, to which no parameter
 is fitted. The extracted IIP3 is that of ``make two_tone`` (900 and 905 MHz,
-2026-12-25 at commit 109ef18), and the model's is its own 900 and
-905 MHz two-tone at the same levels. The comparator's sigma is taken over 30 mismatch draws a corner.
-The core's own configuration gives the same conversion gain on the
-extracted core (``core_conversion_gain``, 11.97 dB worst).
+at commit ce826c2), and the model's is its own 900 and 905 MHz two-tone at the same
+levels. The comparator's sigma is taken over 30 mismatch draws a corner,
+beside the extracted core. The core's own configuration gives
+11.96 dB worst on the extracted core with the mute and comparator as
+schematics (``core_conversion_gain``), from a one-level deck whose gain
+agrees with the conversion bench's -40 dBm level within 0.003 dB.
 
-Two crossings of the ranges are held as rows as well: ss devices at 85 C,
-1.62 V and high resistors give 10.70 dB, -15.4 dBm and an S11 of
--12.3 dB, and ff devices at 85 C, 1.62 V and low resistors give
-11.79 dB. Every crossing is in ``doc/crossings.rst``.
+The sign-off corners are joined by a fourth, ``ff_cold_rhigh`` (ff, 1.98 V,
+-20 C, high R and C), where the DAC step is largest. Every row without a
+corners list holds there too: 13.11 dB of gain, -14.4 dBm of P1dB, an S11
+of -12.8 dB, 8.93 dB of noise figure, an IIP3 of -4.56 dBm and a model gain
+error of -0.05 dB. Two crossings of the ranges are held as rows as well: ss
+devices at 85 C, 1.62 V and high resistors give 10.41 dB, -15.3 dBm and an
+S11 of -11.5 dB, and ff devices at 85 C, 1.62 V and low resistors give
+11.66 dB. Every crossing is in ``doc/crossings.rst``.
 
 Conversion gain is the voltage gain from the terminals of the matched RF
 port to the differential IF. The input power is the available power of the
-100 ohm source. The noise figure is an estimate from ``.noise`` with the
-quad at balance and ideal commutation, because ngspice has no periodic
-noise analysis. It counts every device of the core: the RF stage is read at
-the drain nets and the loads' term is the whole noise at the IF pins, so
-the quad's noise at balance is counted in full. It is therefore an upper
-bound, and it misses the stretch row of 12 dB at every corner.
+100 ohm source.
 
 .. image:: conversion.png
 
 .. image:: s11.png
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate
+from ``.noise``, as the specification defines it: the transconductor (with
+the match, the coils, R_deg and the gate bias) and the loads (with the DAC),
+with the quad at balance and its commutation taken as ideal. The ``noise``
+bench sorts ngspice's per-device densities at the drains (900 MHz) and at
+the IF pins (45 MHz) and leaves the quad out. A quad device is an
+``nfet_01v8_lvt`` with either diffusion terminal on an IF pin, because Magic
+writes drain and source in either order, and the bench fails unless the
+quad it finds holds 4 x 64 um. With F_tc from the drain densities and
+S_load from the IF densities, each less the quad's,
+F = 2 (1 + (F_tc - 1) pi^2/8) + S_load / (CG^2 k T R) with R = 100 ohm.
+
+Beside it, and gating nothing, the bench prints a quasi-static average over
+one LO period on the schematic core, which counts the quad: at 32 instants
+each quad gate is held at its value from a transient with the LO on, and
+``.noise`` gives the IF noise and the drain-to-IF transfer there. It leaves
+out the finite LO slope and the switch pair's noise folding through the
+drain capacitance, so its quad term is on the low side. The balance ceiling
+holds the quad at balance for the whole cycle. ``doc/notes/noise_estimate.rst``
+gives both methods.
+
+=====================================  ======  ========  ========  ===============
+figure (dB)                            tt      ss_cold   ff_hot    ff_cold_rhigh
+=====================================  ======  ========  ========  ===============
+estimate, extracted cells              8.83    9.28      8.75      8.93
+cycle average, schematic core          8.77    8.98      9.06      8.71
+balance ceiling, schematic core        10.69   10.91     11.09     10.65
+=====================================  ======  ========  ========  ===============
+
+The transfer at the third LO harmonic is 0.16 to 0.21 of the fundamental's,
+which puts the fold factor at 1.03 to 1.05 where the estimate takes
+pi^2/8 = 1.23, so the estimate errs high by about 0.4 dB.
 
 Model
 -----
@@ -161,7 +199,7 @@ Model
 ``model/mixer.va`` is a continuous-time Verilog-A model at the mixer's
 pins, compiled by OpenVAF (``doc/notes/model.rst`` gives its equations).
 The ``model`` bench fits it at each corner on the whole mixer with the
-extracted core, through the core's pins: the conversion transconductance
+extracted cells, through the core's pins: the conversion transconductance
 into held IF pins, the IF impedance from an injected current, the mute
 depth and the LO ripple at the comparator, and the third-order coefficient
 from a 900 and 915 MHz two-tone at -37 and -32 dBm a tone read at the
@@ -170,15 +208,15 @@ loaded IF. The fitted parameters of the release run:
 =====================================  ============  ============  ============
 parameter                              tt            ss_cold       ff_hot
 =====================================  ============  ============  ============
-``gc``, transconductance (mS)          7.596         7.064         7.443
-``c3`` (1/V2)                          19.83         20.14         18.36
-``r_if``, IF resistance (ohm)          818           885           735
-``c_if``, IF capacitance (fF)          203           199           216
-``v_cm``, IF common mode (V)           1.234         1.002         1.474
-``mute_db`` (dB)                       46.9          44.8          49.0
-``ripple``, nominal core (uV)          7.1           5.6           9.2
-fitted two-tone IIP3 (dBm)             -4.84         -4.92         -4.49
-fitted two-tone IM3 slope              2.95          2.99          2.91
+``gc``, transconductance (mS)          7.436         6.874         7.383
+``c3`` (1/V2)                          19.49         19.70         18.17
+``r_if``, IF resistance (ohm)          813           882           730
+``c_if``, IF capacitance (fF)          199           193           216
+``v_cm``, IF common mode (V)           1.237         1.004         1.477
+``mute_db`` (dB)                       43.0          40.9          44.9
+``ripple``, nominal core (uV)          5.9           4.8           7.5
+fitted two-tone IIP3 (dBm)             -4.77         -4.82         -4.45
+fitted two-tone IM3 slope              2.94          2.98          2.90
 =====================================  ============  ============  ============
 
 .. image:: intermod.png
@@ -186,21 +224,21 @@ fitted two-tone IM3 slope              2.95          2.99          2.91
 Two tones
 ---------
 
-``make two_tone`` runs the whole mixer with the extracted core and two equal
+``make two_tone`` runs the whole mixer with the extracted cells and two equal
 tones at 900 and 905 MHz, at -37 and -32 dBm a tone, which lie at least
 15 dB under P1dB at every corner. Each level has a coherent 200 ns record
 after settling, and the run uses a reltol of 1e-5 with a 5 ps step. A
 single-tone run at the same levels gives the floor at the IM3 bins (40 and
 55 MHz). IIP3 is taken from the weaker fundamental and the stronger IM3
 product. The table comes from ``make two_tone`` on 2026-12-25 at commit
-109ef18 (18 to 20 minutes a corner, three corners side by side).
+ce826c2 (about 15 minutes a corner, three corners side by side).
 
 =========  ==============  ==============  =========  ==========================
 corner     IIP3 at -37     IIP3 at -32     IM3 slope  IM3 over the floor at -37
 =========  ==============  ==============  =========  ==========================
-tt         -4.92 dBm       -4.70 dBm       2.91       29.8 dB
-ss_cold    -4.95 dBm       -4.86 dBm       2.96       33.8 dB
-ff_hot     -4.62 dBm       -4.28 dBm       2.86       29.4 dB
+tt         -4.83 dBm       -4.61 dBm       2.91       29.5 dB
+ss_cold    -4.83 dBm       -4.74 dBm       2.95       33.3 dB
+ff_hot     -4.54 dBm       -4.21 dBm       2.86       29.1 dB
 =========  ==============  ==============  =========  ==========================
 
 The model's IIP3 from the release run sits beside it:
@@ -208,9 +246,9 @@ The model's IIP3 from the release run sits beside it:
 =========  ==============  ==============  ==========
 corner     extracted       model           difference
 =========  ==============  ==============  ==========
-tt         -4.92           -4.79           +0.13
-ss_cold    -4.95           -4.86           +0.09
-ff_hot     -4.62           -4.45           +0.17
+tt         -4.83           -4.72           +0.11
+ss_cold    -4.83           -4.77           +0.07
+ff_hot     -4.54           -4.40           +0.14
 =========  ==============  ==============  ==========
 
 The model is fitted at 900 and 915 MHz and run at 900 and 905 MHz, so the
@@ -225,14 +263,18 @@ The balance offset stands for the untrimmed offset, and the six group
 weights give the mean step, the worst major-carry error and the margin of
 the DAC's range over the offset.
 
-=====================================  ========  ========  ========  ================
-figure (30 draws)                      tt        ss_cold   ff_hot    project row
-=====================================  ========  ========  ========  ================
-balance offset sigma (mV)              6.86      7.31      6.27
-mean step, largest (mV)                1.44      1.39      1.44      at most 1.5
-major-carry error, worst (steps)       0.27      0.31      0.24      at most 0.5
-range margin over the offset (mV)      27.7      24.8      29.4      at least 5
-=====================================  ========  ========  ========  ================
+=====================================  ========  ========  ========  ===============  ================
+figure (30 draws)                      tt        ss_cold   ff_hot    ff_cold_rhigh    project row
+=====================================  ========  ========  ========  ===============  ================
+balance offset sigma (mV)              7.06      7.55      6.43      8.03
+mean step, largest (mV)                1.25      1.20      1.26      1.44             at most 1.5
+major-carry error, worst (steps)       0.27      0.29      0.24      0.29             at most 0.5
+range margin over the offset (mV)      20.7      18.4      22.2      23.9             at least 5
+=====================================  ========  ========  ========  ===============  ================
+
+The DAC's reference current is 17.8 uA, so a unit carries 1.78 uA. At
+20 uA the step reached 1.65 mV on some draws at ``ff_cold_rhigh``, which is
+why that crossing is a corner of ``signoff/mixer.toml``.
 
 Start-up calibration in transistors
 -----------------------------------
@@ -248,12 +290,12 @@ first rise; the deck gates the prelude off until 1 ns
 =========================  ======================  ======================  ======================
 figure                     tt (draw 1, 2)          ss_cold (draw 1, 2)     ff_hot (draw 1, 2)
 =========================  ======================  ======================  ======================
-balance offset (mV)        6.10, 2.51              6.53, 2.14              5.54, 2.72
-offset before (mV)         5.50, 6.70              5.89, 7.19              5.03, 6.05
-offset after (mV)          0.53, 1.21              1.09, 0.49              1.32, 0.61
+balance offset (mV)        -1.60, -0.69            -1.39, -0.68            -1.73, -0.68
+offset before (mV)         -3.49, -0.30            -3.68, -0.22            -3.22, -0.36
+offset after (mV)          1.54, 0.90              1.24, 0.95              1.76, 0.84
 cycles to ``done``         10, 10                  10, 10                  10, 10
-mute depth (dB)            46.4, 46.7              43.8, 44.2              49.1, 49.1
-gain after ``done`` (dB)   12.75, 12.85            12.56, 12.62            11.95, 12.04
+mute depth (dB)            43.8, 42.6              41.9, 40.1              45.3, 44.9
+gain after ``done`` (dB)   12.55, 12.47            12.24, 12.24            11.85, 11.78
 =========================  ======================  ======================  ======================
 
 The balance offset is an operating point at code 32 with the LO at balance,
@@ -261,8 +303,11 @@ solved before the transient on the same draw. The offset before
 calibration and the muted tone come from a coherent record 50 ns after the
 release, where the search still holds code 32 with the mute on and has not
 clocked the comparator. The two estimates of the untrimmed offset differ by
-0.5 to 5.0 mV, in either direction, so the balance offset is an estimate of
-the offset with the LO running and not a bound on it. The mute depth
+0.3 to 2.3 mV in this run, and by up to 5.0 mV in earlier runs on other
+draws, in either direction, so the balance offset is an estimate of the
+offset with the LO running and not a bound on it. The kit draws mismatch in
+netlist order, so these draws changed with the drawn comparator and mute,
+and they happen to be small. The mute depth
 compares the muted tone with the tone after ``done``. Gain and offset after
 calibration come from a record 60 ns after ``done``.
 
@@ -281,8 +326,11 @@ the six group weights, as the ``trim`` deck does) and 16 comparators at the
 IF common mode, then runs 200 seeded draws of the model with the SAR
 through d_cosim, from reset to ``done``, with the start-up bench's clock,
 reset and -40 dBm tone. Each draw takes its offset and comparator offset
-from normal distributions of the measured spreads, and its six group
-weights from the measured unit spread, so its DAC steps are unequal. The
+from normal distributions of the measured spreads. Its step comes from the
+spread of the instances' steps, and its six group weights spread about that
+step by the unit sigma measured with each instance's step divided out, so
+its DAC steps are unequal and a scale common to one instance is not counted
+as unit mismatch. The
 mute leak and the LO ripple come from a loop run on a mismatched mixer of
 the same sample. The offset before calibration is the balance estimate
 (the offset at code 32 with the LO at balance).
@@ -290,11 +338,16 @@ the same sample. The offset before calibration is the balance estimate
 =========================================  ==================  ==================  ==================  ===============
 figure (200 draws a sample)                tt (sample 1, 2)    ss_cold (1, 2)      ff_hot (1, 2)       limit
 =========================================  ==================  ==================  ==================  ===============
-residual offset, worst (mV)                4.47, 3.34          3.30, 3.10          5.30, 5.05          at most 8
+residual offset, worst (mV)                2.67, 2.39          2.42, 2.89          3.23, 2.69          at most 8
 search, longest (cycles)                   10, 10              10, 10              10, 10              at most 16
-offset before, balance estimate (mV)       13.7, 19.3          13.4, 20.9          11.3, 18.7          (stretch)
-mean DAC step (mV)                         1.257, 1.265        1.200, 1.207        1.274, 1.280
+offset before, balance estimate (mV)       19.7, 14.8          21.8, 19.8          17.4, 18.6          (stretch)
+mean DAC step (mV)                         1.164, 1.140        1.119, 1.089        1.178, 1.160
 =========================================  ==================  ==================  ==================  ===============
+
+The worst residual fell from 5.30 mV in the release run at 5fc39b6 to
+3.23 mV, with three changes at once: the comparator's sigma fell from about
+1.0 mV to about 0.65 mV, the unit current by 11%, and the draws no longer
+pool each instance's scale into the unit spread.
 
 .. image:: offsets.png
 
@@ -317,16 +370,50 @@ gives the constraints.
 Layout
 ------
 
+Three cells are drawn by gdstk scripts that share the kit's device shapes
+in ``layout/devices.py``. Each is DRC-clean in Magic and in the kit's
+KLayout deck, and netgen matches it to its schematic, in a configuration of
+its own (``signoff/mixer_core.toml``, ``signoff/comparator.toml`` and
+``signoff/rf_mute.toml``). Each picture is written by its script with
+``--png``.
+
 .. image:: mixer_core.png
 
-The core measures 182.1 um by 254.2 um (46,288 um2). It is DRC-clean in
-Magic and in the kit's KLayout deck, and netgen matches it to the
-schematic (``signoff run signoff/mixer_core.toml``). The picture is written
-by ``layout/mixer_core.py --png``. The floorplan is mirror-symmetric about
-a vertical axis, with the RF and tail pins on the bottom edge, the pair,
-the quad and the loads above one another on the axis, the LO coupling MIMs
-at the sides and the DAC above the loads. The paired nets run in mirrored
-channels. The extracted capacitances of the IF, drain, gate, source-node
-and LO pairs agree within 1.5%, and those of ``src_p`` and ``src_n`` within
-4%, because the bias decoupling MIMs differ between the two sides.
+The core measures 182.1 um by 253.7 um (46,197 um2). The floorplan is
+mirror-symmetric about a vertical axis, with the RF and tail pins on the
+bottom edge, the pair, the quad and the loads above one another on the
+axis, the LO coupling MIMs at the sides and the DAC above the loads. The
+paired nets run in mirrored channels. The extracted capacitances of the IF,
+drain, gate, source-node and LO pairs agree within 1.5%, and those of
+``src_p`` and ``src_n`` within 4%, because the bias decoupling MIMs differ
+between the two sides.
 
+.. image:: comparator.png
+
+The comparator measures 44.6 um by 132.9 um (5,932 um2). It is
+mirror-symmetric, with the RC filter at the bottom, the input pair as a
+common-centroid array (ABBA over BAAB) with dummies, the latch, precharge
+and inverters as mirrored halves, and the SR latch and buffer on the axis at
+the top. The extracted capacitances of ``in_p`` and ``in_n``, ``drain_p``
+and ``drain_n``, and ``out_p`` and ``out_n`` agree within 0.01%, 0.11% and
+0.63% (``doc/notes/comparator_layout.rst``). Its offset in its own
+configuration, over the 30 draws at each corner:
+
+=========  ========  ========  =======================
+corner     mean      sigma     mean +/- 3 sigma
+=========  ========  ========  =======================
+tt         +0.06 mV  0.66 mV   -1.91 to +2.03 mV
+ss_cold    +0.04 mV  0.61 mV   -1.78 to +1.86 mV
+ff_hot     +0.10 mV  0.72 mV   -2.04 to +2.25 mV
+=========  ========  ========  =======================
+
+.. image:: rf_mute.png
+
+The mute measures 45.8 um by 60.3 um (2,760 um2). The two 320 um shunts sit
+at the port edge, mirrored, and reach the ``rf_p`` and ``rf_n`` pins
+through a met4 plate over their drains, and the transmission gate and the
+inverter sit on the axis between the gate pins. The drawn shunts add about
+74 fF to each port node over the schematic's estimate, and the narrowed
+transmission gate couples the two RF gates by 22 fF
+(``doc/notes/mute_layout.rst``). S11 in the mute's own configuration is
+-16.4, -12.1 and -25.7 dB at tt, ss_cold and ff_hot.

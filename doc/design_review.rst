@@ -318,8 +318,11 @@ Third round, after the drawn core
        ``signoff/mixer.toml`` simulates.
      - high
      - The fault is a patch of ``layout/comparator.py`` that leaves one
-       input unit undrawn, rebuilt by ``make layout``.
-     - The ``faults`` check of ``signoff/mixer.toml``.
+       input unit undrawn, rebuilt by ``make layout``. Its offset of 12 to
+       20 mV lay outside the calibration's comparator search, which
+       stopped the bench, so the search now spans +/-80 mV.
+     - The ``faults`` check of ``signoff/mixer.toml``: ``residual_offset``
+       reads 14.5 to 23.5 mV with the fault (release run at ce826c2).
    * - 20
      - A configuration that lists one drawn block left the rest of the
        circuit undefined, and S11 on the schematic core reads kinder than
@@ -349,4 +352,60 @@ Third round, after the drawn core
        instance's step divided out.
      - ``residual_offset``; the split is tested on instances of a known
        scale in ``tests/test_calibration.py``.
+
+Review of this change
+---------------------
+
+After the release run at ce826c2 the diffs of ``kettlemixer/decks.py``,
+``kettlemixer/runs.py``, ``kettlemixer/mismatch.py``,
+``kettlemixer/calibration.py`` and the configurations were read once more
+as a whole. The comparator's and the mute's layout scripts and
+``kettlemixer/noise.py`` were run and their results checked (DRC, LVS, the
+paired capacitances, the tests), not reviewed line by line. A run folder of
+each bench was checked: every deck of ``signoff/mixer.toml``, the command
+benches' own decks included, simulated the three extracted cells, and none
+defines a drawn cell a second time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H
+     - The drawn comparator missed its mean-and-three-sigma row at ff_hot
+       (+4.00 mV against 3.6 mV), because the drawn latch nodes carry five
+       times the estimated wiring and the gain ahead of the latch fell
+       from 5.4 to 5.0.
+     - medium
+     - The input units doubled to 16 um2 and the latch NMOS to W 8; the
+       sigma at ff_hot fell from 1.22 to 0.73 mV over 100 draws.
+     - ``comparator_drawn_mean`` and ``comparator_drawn_offset``.
+   * - I
+     - One trial of the comparator's offset search sat on the flip point
+       at ss_cold and left the latch undecided, which voided the run.
+     - medium
+     - The bench takes an undecided trial as the flip point and says so in
+       its log.
+     - ``comparator_offset`` and ``comparator_drawn_offset`` at every
+       corner.
+   * - J
+     - The drawn transmission gate of the mute coupled the RF gates by
+       38 fF and took S11 to -9.7 dB at the slow and hot crossing.
+     - high
+     - The gate was narrowed to 100 um and 20 um; the mute depth stays
+       above 40 dB.
+     - ``mute_s11``, ``s11_slow_hot`` and ``startup_mute``.
+   * - K
+     - CI with the new configurations and the crossing corner took about
+       29 minutes of ``signoff/mixer.toml`` on the recording machine, over
+       the 25-minute aim.
+     - low
+     - The core's own row runs on a one-level deck, and the long crossing
+       rows queue ahead of the trim rows. The spec check is CPU-bound, so
+       the rest stands as measured.
+     - The CI runs in ``doc/notes/ci_runs.rst``.
 

@@ -134,9 +134,11 @@ grow as ``2^j``. Pooled from the raw weights, the unit sigma is 166 uV
 it is 1.2% of a step (about 15 uV), and the step itself has a sigma of
 51 uV. The largest major-carry error among the 16 instances is 0.18 step,
 as the ``trim`` rows find, while draws at 166 uV give the mid-scale carry a
-sigma of about one step. The figures below use the pooled unit sigma, which
-overstates the DAC's nonlinearity, so the residual is pessimistic. The bench
-prints both unit sigmas.
+sigma of about one step. The draws therefore take the two apart: each
+draw's step comes from the spread of the instances' steps, and its units
+spread about that step by the unit sigma in steps. The bench prints the
+step's mean and sigma and the unit sigma in steps. Pooled, the residual had
+been pessimistic.
 
 Results
 -------
@@ -152,3 +154,25 @@ In the release run at 5fc39b6, with the fix and with the release of
 moved by 0.005 mV to 0.25 mV (ss_cold sample 1: 3.55 mV to 3.30 mV), and the
 worst of all stayed at 5.30 mV (ff_hot). The two changes were made
 together, so the runs do not divide the shift between them.
+
+In the release run at ce826c2 the worst residual was 3.23 mV (ff_hot). The
+draws were split into scale and unit spread in the same change that cut the
+DAC's unit current by 11% and, with the drawn comparator, the comparator's
+offset sigma from about 1.0 mV to about 0.65 mV, so that run does not divide
+the fall between the three. At tt, sample 1, a scratch run with the split
+draws, the lower unit current and the comparator's schematic before its
+resize gave 4.47 mV. No pooled run was made on the same instances, so the
+split's own share of the fall is not measured.
+
+Comparator search range
+-----------------------
+
+The planted fault that leaves one comparator input unit undrawn first
+stopped the bench instead of failing its row: at ff_hot the faulty
+comparator's offset is about +20 mV, outside the +/-20 mV search of the
+sixteen comparators, and the bench exits when a flip point lies outside
+its search. The search now spans +/-80 mV in 14 halvings, with the same
+10 uV resolution as before, so a systematic offset of that size is
+measured. With the fault, the sixteen comparators read +12 to +20 mV and
+the residual reaches 14.5 to 23.5 mV, so ``residual_offset`` fails at every
+corner.

@@ -58,3 +58,73 @@ CPU time of one run of each bench at tt with the extracted core, measured with `
 The flow, rtl and model rows were measured the same way on later commits (the flow with 81 s of wall time on one thread), and the startup and comparator rows at 5fc39b6, after their shortening (301 s and 20 s before). The calibration row is the CPU of one sample in the release run (instances, loop deck and 200 draws), before its instances and draws were spread over four workers.
 
 The extracted core has one device a finger (the tail alone has 108), so its transients take about three times as long as the schematic's. The transient decks use the KLU solver, which brought the start-up run at tt from 352 s to 301 s, before its release moved to 515 ns.
+
+Drawn comparator and mute
+-------------------------
+
+The comparator and the mute were drawn and signed off in configurations of
+their own, ``signoff/mixer.toml`` lists all three drawn cells with their
+layouts, and the DAC step is held at a fourth corner, ``ff_cold_rhigh``,
+where every row without a corners list also runs. The release run at commit
+ce826c2 (``signoff run --release`` on the four configurations side by side,
+on this machine's 8 cores with nothing else running) ended in SIGNOFF PASS
+on each. Wall and CPU time of each, from ``/usr/bin/time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - wall
+     - CPU (user and system)
+     - checks
+   * - ``signoff/mixer.toml``
+     - 1,753 s
+     - 11,112 s
+     - spec 1,283 s, faults 468 s
+   * - ``signoff/comparator.toml``
+     - 164 s
+     - 576 s
+     - spec 159 s
+   * - ``signoff/mixer_core.toml``
+     - 77 s
+     - 88 s
+     - spec 68 s, DRC 20 s
+   * - ``signoff/rf_mute.toml``
+     - 30 s
+     - 28 s
+     - DRC 20 s
+
+Together that is 11,804 CPU seconds (3.3 core-hours); the runs before did
+not record their CPU. The spec check of ``signoff/mixer.toml`` is CPU-bound: the wall
+times of its runs add up to about 10,000 s, which at 8 at a time is most of
+its 1,283 s. signoff queues the rows in their order, so the start-up runs,
+whose locked rows follow the comparator's 90 runs, start about 800 s in and
+end the check. The new corner adds a conversion, a model, a noise and a s11
+run and 30 trim runs, whose run times here add up to about 1,100 s, and the
+comparator's own configuration takes 576 CPU seconds. The levers taken were the comparator's search at 7
+halvings in place of 10, the core's own row on a one-level deck (its
+configuration from 383 s and 606 CPU seconds to 77 s and 88), and the
+crossing rows queued ahead of the trim rows (the spec check from 1,439 s to
+1,283 s between two release runs). Each bench's time-out is at least 2.5
+times its longest run here: the start-up bench's is 35 minutes, because it
+took 13 minutes on a slower machine of the same kind, and the noise bench's
+5 minutes against its longest 59 s.
+
+The CI run of commit ce826c2 followed on a clean clone, as
+``CI=true HOME=$(mktemp -d) bash .ci/run`` under the machine's environment,
+with nothing else running. It passed in 1,741 s of wall time (29 min 1 s;
+``make ci`` 1,727 s) and took 11,383 CPU seconds (10,667 s user and 716 s
+system, 3.16 core-hours), from ``/usr/bin/time`` around ``.ci/run``. Each
+configuration ended in SIGNOFF PASS, with the lock not applicable because
+the clone has no ``../shared/lock``: ``signoff/mixer.toml`` with spec
+1,224 s and faults 477 s, ``signoff/comparator.toml`` with spec 169 s,
+``signoff/mixer_core.toml`` with spec 69 s and ``signoff/rf_mute.toml``
+with spec 14 s. All 454 figures in the clone's ``spec/values.csv`` files
+equal the release run's.
+
+The wall time is over the 25-minute aim for CI with the two new
+configurations and just under the 30-minute ceiling, and the CPU is under
+the 3.5 core-hour limit and over the 3 core-hour aim. What is left to cut
+without cutting a row or a sample: the start-up bench's settling before
+the release of ``rst_n``, and the calibration fault, which reruns the whole
+calibration at every corner (about 480 s of the run).
