@@ -297,9 +297,27 @@ def test_sort_fails_on_a_missing_or_unknown_vector(sort_case):
         noise.split(noise.read_raw(folder / "sort.raw"), devices, 900e6)
 
 
+# An ngspice ASCII record cut off after the first of its three values.
+TRUNCATED_RAW = """Title: garbled
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+	0	frequency	frequency
+	1	onoise_rrfp	voltage-density
+	2	onoise_spectrum	voltage-density
+Values:
+ 0	4.500000000000000e+07
+	2.1e-09
+"""
+
+
 def test_garbled_or_missing_raw_fails(tmp_path):
+    (tmp_path / "truncated.raw").write_text(TRUNCATED_RAW)
     with pytest.raises(RecordError, match="value fields"):
-        noise.read_raw(CASES / "noise_raw_truncated.raw")
+        noise.read_raw(tmp_path / "truncated.raw")
     with pytest.raises(RecordError, match="cannot read"):
         noise.read_raw(tmp_path / "absent.raw")
 
