@@ -221,3 +221,64 @@ do not reach these two crossings, ``signoff/mixer.toml`` holds them as
 project rows: ``conversion_gain_slow_hot``, ``input_p1db_slow_hot`` and
 ``s11_slow_hot`` at ss_cold with ``at = {temp = 85}``, and ``conversion_gain_fast_low_supply``
 at ff_hot with ``at = {vdd = 1.62}``.
+
+Results with every cell drawn
+-----------------------------
+
+The crossings were run once more after the comparator and the mute were
+drawn and the DAC's unit current was lowered, with the extracted core,
+comparator and mute in every bench, at commit ce826c2 on 2026-12-25. The
+conversion, s11 and power benches ran once with no mismatch, and the
+comparator and trim benches on the 30 mismatch samples of their rows
+(``signoff sim build/crossings.toml conversion s11 power --corner NAME
+--samples 0`` and ``signoff sim build/crossings.toml comparator trim
+--corner NAME``, as ``make crossings`` runs them). ``ff_cold_rhigh`` is now
+a corner of ``signoff/mixer.toml``, so its figures are those of the release
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, P1dB (one draw)
+     - S11 (one draw)
+     - Power (one draw)
+     - Comparator offset, 30 samples
+     - DAC step, worst carry, least headroom, 30 samples
+   * - ``ss_cold_rlow``
+     - 13.01 dB, -14.95 dBm
+     - -22.5 dB
+     - 4.23 mW
+     - sigma 0.62 mV, -1.41 to +1.41 mV
+     - 1.03 mV, 0.30 step, 15.6 mV
+   * - ``ff_hot_lowv``
+     - 11.66 dB, -13.87 dBm
+     - -25.5 dB
+     - 4.37 mW
+     - sigma 0.66 mV, -1.72 to +1.41 mV
+     - 1.14 mV, 0.25 step, 19.3 mV
+   * - ``ss_hot_lowv``
+     - 10.41 dB, -15.30 dBm
+     - -11.5 dB
+     - 4.43 mW
+     - sigma 0.61 mV, -1.41 to +1.41 mV
+     - 1.20 mV, 0.25 step, 20.5 mV
+   * - ``ff_cold_rhigh``
+     - 13.11 dB, -14.38 dBm
+     - -12.8 dB
+     - 5.46 mW
+     - sigma 0.57 mV, -1.41 to +1.41 mV
+     - 1.44 mV, 0.29 step, 23.9 mV
+
+Every block worked and every specification row and project row held at
+every crossing, on samples wherever a row holds samples. ``ss_hot_lowv``
+is still the lowest in gain (10.41 dB) and S11 (-11.5 dB). Against the
+extracted core with schematic comparator and mute it lost 0.3 dB of gain
+and 0.8 dB of S11; the S11 is the drawn mute's, which adds about 74 fF to
+each port node (-13.2 dB with the mute as a schematic, in
+``doc/notes/mute_layout.rst``). The largest DAC step, 1.44 mV at ``ff_cold_rhigh``, now holds
+on all 30 samples, where 7 of 30 had exceeded 1.5 mV before the unit
+current was lowered (``doc/notes/dac_step_crossing.rst``). The crossing
+rows at ss_cold with ``at = {temp = 85}`` and at ff_hot with
+``at = {vdd = 1.62}`` give the same figures as ``ss_hot_lowv`` and
+``ff_hot_lowv`` above.
