@@ -83,7 +83,7 @@ def test_own_impedance_removes_the_next_stage():
     loaded = 1 / (1 / own + 1 / 2e3 + 2j * math.pi * frequency * 1e-12)
     resistance, capacitance = loop.own_impedance(loaded, frequency)
     assert resistance == pytest.approx(800, rel=1e-9)
-    assert capacitance == pytest.approx(0.3e-12, rel=1e-9)
+    assert capacitance == pytest.approx(0.3e-12, rel=1e-9, abs=0)
 
 
 def test_own_impedance_refuses_an_impossible_admittance():
@@ -108,7 +108,7 @@ def test_loop_records_give_the_planted_figures(tmp_path):
           [time, port, ifd, common, comparator, muted])
     found = loop.parameters(tmp_path)
     assert found.r_if == pytest.approx(800, rel=1e-3)
-    assert found.c_if == pytest.approx(0.3e-12, rel=1e-2)
+    assert found.c_if == pytest.approx(0.3e-12, rel=1e-2, abs=0)
     assert found.mute_db == pytest.approx(46.02, abs=0.01)
     assert found.ripple == pytest.approx(3e-5, rel=1e-3)
     assert found.offset == pytest.approx(1e-3, rel=1e-3)
