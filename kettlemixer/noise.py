@@ -556,18 +556,9 @@ def schematic_core(netlist_path, held=None):
                     needed.append(target)
 
     # CONFIGURED CELLS LESS THE CORE
-    kept, dropped, inside = [], set(), False
-    for line in Path(netlist_path).read_text().splitlines():
-        words = line.lower().split()
-        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in chosen:
-            inside = True
-            dropped.add(words[1])
-        if not inside:
-            kept.append(line)
-        if inside and words[:1] == [".ends"]:
-            inside = False
-    if CORE not in dropped:
+    if CORE not in decks.defined(netlist_path):
         raise BenchError(f"{netlist_path} defines no {CORE}")
+    kept = decks.drop(Path(netlist_path).read_text().splitlines(), set(chosen))
 
     parts = ["\n".join(kept), f"* {CORE}, schematic"]
     files = sorted({definition.source for definition in chosen.values()})
