@@ -359,9 +359,13 @@ Review of this change
 After the release run at ce826c2 the diffs of ``kettlemixer/decks.py``,
 ``kettlemixer/runs.py``, ``kettlemixer/mismatch.py``,
 ``kettlemixer/calibration.py`` and the configurations were read once more
-as a whole. The comparator's and the mute's layout scripts and
-``kettlemixer/noise.py`` were run and their results checked (DRC, LVS, the
-paired capacitances, the tests), not reviewed line by line. A run folder of
+as a whole, and so was the part of ``kettlemixer/noise.py`` that builds and
+runs its decks. That part dropped the extracted core from the run's cells
+with a loop of its own, which now uses ``decks.drop``; the noise figures and
+the generated netlist at tt are unchanged. The comparator's and the mute's
+layout scripts and the rest of ``kettlemixer/noise.py`` were run and their
+results checked (DRC, LVS, the paired capacitances, the tests), not
+reviewed line by line. A run folder of
 each bench was checked: every deck of ``signoff/mixer.toml``, the command
 benches' own decks included, simulated the three extracted cells, and none
 defines a drawn cell a second time.
