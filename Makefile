@@ -8,7 +8,7 @@ LAYOUTS     := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/dev
 
 include rtl/rtl.mk
 
-.PHONY: all venv netlists layout model tables run flow check signoff ci two_tone crossings clean
+.PHONY: all venv netlists layout model tables run flow check signoff ci two_tone crossings wire_load_check iq_startup crossings_iq clean
 
 all: venv rtl netlists layout model
 
@@ -21,9 +21,9 @@ $(PYTHON): requirements.txt
 venv: $(PYTHON)
 
 # GENERATED NETLISTS
-netlists: spice/trim_dac.spice
+netlists: spice/trim_dac.spice spice/trim_dac_iq.spice
 
-spice/trim_dac.spice: spice/trim_dac.py
+spice/trim_dac.spice spice/trim_dac_iq.spice &: spice/trim_dac.py
 	python3 spice/trim_dac.py
 
 # LAYOUT
@@ -115,3 +115,55 @@ crossings: all build/crossings.toml
 
 clean: clean-rtl
 	rm -rf build
+
+# WIRE LOADS OF THE QUADRATURE CORE AGAINST THE EXTRACTED CORE
+# Outside CI: the mixer's conversion and s11 benches at ss_cold, once on the extracted
+# core and once on its schematic carrying the wire loads of spice/wire_load.spice, as the
+# quadrature core's schematic does until it is drawn.
+build/wire_load.toml: signoff/mixer.toml
+	@mkdir -p $(@D)
+	sed -e '/^layout = "build\/layout\/mixer_core.gds"/d' \
+	    -e 's#schematic = \["spice/mixer_core.spice"#schematic = ["benches/wire_load/mixer_core.spice", "spice/wire_load.spice"#' $< > $@
+
+wire_load_check: all build/wire_load.toml
+	$(SIGNOFF) sim signoff/mixer.toml conversion s11 --corner ss_cold --samples 0 --out build/wire_load/extracted
+	$(SIGNOFF) sim build/wire_load.toml conversion s11 --corner ss_cold --samples 0 --out build/wire_load/schematic
+
+# IMAGE REJECTION AGAINST BENCH QUADRATURE
+# Outside CI: the image bench of mixer_iq at tt with no mismatch, with the bench's Q LO
+# late or larger than I's. Both quads share one drain node, so each conduction window
+# opens and closes where an I gate crosses a Q gate. A Q LO late by d moves both windows,
+# which leaves about 0.4 d of phase error between the outputs at tt, and about 80 percent
+# of an LO amplitude error passes into gain error. The table sets the figures of each
+# bench error beside the rejection that the same error would give as an imbalance of the
+# paths.
+IMAGE_LATE   := 0,0.5,1,2
+IMAGE_SCALE  := 1.01,1.029201
+
+.PHONY: image_quadrature
+
+image_quadrature: all
+	$(SIGNOFF) sim signoff/mixer_iq.toml image --corner tt --samples 0 --at q_late_deg=$(IMAGE_LATE) -j 3 --out build/image_quadrature/late
+	$(SIGNOFF) sim signoff/mixer_iq.toml image --corner tt --samples 0 --at q_scale=$(IMAGE_SCALE) -j 2 --out build/image_quadrature/scale
+	$(PYTHON) -m kettlemixer.image table build/image_quadrature/late build/image_quadrature/scale
+
+# START-UP OF THE QUADRATURE MIXER AT THE OUTER CORNERS
+# Outside CI, whose time holds these rows at tt: the start-up bench of mixer_iq on the
+# two mismatch samples of its rows at ss_cold and ff_hot, about 3 minutes a run.
+iq_startup: all
+	@for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/mixer_iq.toml startup --corner $$corner --samples 2 -j 2 --out build/iq_startup/$$corner || exit 1; \
+	done
+
+# CROSSINGS OF THE QUADRATURE MIXER
+# Outside CI: the same crossings as the mixer's, with ff_cold_rhigh, which is not a corner
+# of signoff/mixer_iq.toml. The trim and image benches run on the samples of their rows.
+build/crossings_iq.toml: signoff/mixer_iq.toml benches/crossings.toml benches/crossings_iq.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+crossings_iq: all build/crossings_iq.toml
+	@for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim build/crossings_iq.toml conversion s11 power --corner $$corner --samples 0 --out build/crossings_iq/$$corner || exit 1; \
+	  $(SIGNOFF) sim build/crossings_iq.toml trim image --corner $$corner --out build/crossings_iq/$$corner-samples || exit 1; \
+	done

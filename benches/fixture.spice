@@ -43,3 +43,45 @@ vrfn rfsn vss dc 0 sin(0 {-amplitude} 900e6)
 rrfp rfsp rf_p 50
 rrfn rfsn rf_n 50
 .ends rf_source
+
+.subckt bench_fixture_iq vdd vss lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n mute
++ trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 comp_clk
++ lo_amplitude=0.3 q_late_deg=0 q_scale=1
+* QUADRATURE LO, EACH 0.6 V PEAK DIFFERENTIAL OPEN CIRCUIT, 50 OHM A SIDE
+* Q lags I by 90 degrees plus q_late_deg, and its amplitude is q_scale times I's.
+vloip loisp vss dc 0 sin(0 {lo_amplitude} 855e6)
+vloin loisn vss dc 0 sin(0 {-lo_amplitude} 855e6)
+vloqp loqsp vss dc 0 sin(0 {lo_amplitude * q_scale} 855e6 0 0 {-90 - q_late_deg})
+vloqn loqsn vss dc 0 sin(0 {-lo_amplitude * q_scale} 855e6 0 0 {-90 - q_late_deg})
+rloip loisp lo_i_p 50
+rloin loisn lo_i_n 50
+rloqp loqsp lo_q_p 50
+rloqn loqsn lo_q_n 50
+
+* STATIC CONTROLS THROUGH KIT CELLS
+* Code 32 on both paths, mute off and the comparator clock held low. The buffers' inputs
+* are tied by ideal sources, because the kit gives the tie cell's tiny poly resistors a
+* mismatch sigma of about 80%, so some draws make one negative and its node ring.
+vtiehigh high vdd 0
+vtielow low vss 0
+xti5 high vss vss vdd vdd trim_i5 sky130_fd_sc_hd__buf_1
+xti4 low vss vss vdd vdd trim_i4 sky130_fd_sc_hd__buf_1
+xti3 low vss vss vdd vdd trim_i3 sky130_fd_sc_hd__buf_1
+xti2 low vss vss vdd vdd trim_i2 sky130_fd_sc_hd__buf_1
+xti1 low vss vss vdd vdd trim_i1 sky130_fd_sc_hd__buf_1
+xti0 low vss vss vdd vdd trim_i0 sky130_fd_sc_hd__buf_1
+xtq5 high vss vss vdd vdd trim_q5 sky130_fd_sc_hd__buf_1
+xtq4 low vss vss vdd vdd trim_q4 sky130_fd_sc_hd__buf_1
+xtq3 low vss vss vdd vdd trim_q3 sky130_fd_sc_hd__buf_1
+xtq2 low vss vss vdd vdd trim_q2 sky130_fd_sc_hd__buf_1
+xtq1 low vss vss vdd vdd trim_q1 sky130_fd_sc_hd__buf_1
+xtq0 low vss vss vdd vdd trim_q0 sky130_fd_sc_hd__buf_1
+xmt low vss vss vdd vdd mute sky130_fd_sc_hd__buf_4
+xck low vss vss vdd vdd comp_clk sky130_fd_sc_hd__buf_2
+
+* IF LOADS
+rifli if_i_p if_i_n 2k noisy=0
+cifli if_i_p if_i_n 1p
+riflq if_q_p if_q_n 2k noisy=0
+ciflq if_q_p if_q_n 1p
+.ends bench_fixture_iq

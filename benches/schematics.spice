@@ -11,3 +11,8 @@
 .include $ROOT/spice/trim_dac.spice
 .include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/mixer.spice
+.include $ROOT/spice/loads_iq.spice
+.include $ROOT/spice/trim_dac_iq.spice
+.include $ROOT/spice/wire_load.spice
+.include $ROOT/spice/mixer_iq_core.spice
+.include $ROOT/spice/mixer_iq.spice

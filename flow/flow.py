@@ -10,8 +10,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-DESIGN = Path("sky130hd/trim_sar/base")
 STAGES = ("logs", "objects", "reports", "results")
+
+# DESIGNS
+# Configuration, constraints and work folder (when SIGNOFF_DIR is unset) of each top.
+DESIGNS = {
+    "trim_sar": ("config.mk", "constraint.sdc", "build/flow"),
+    "trim_sar_iq": ("config_iq.mk", "constraint_iq.sdc", "build/flow_iq"),
+}
 
 
 class FlowError(Exception):
@@ -29,17 +35,17 @@ def run(command, log, env=None):
         raise FlowError(f"{' '.join(map(str, command))} failed ({status}), end of {log}:\n{tail(log)}")
 
 
-def make_command(flow_home, work, *targets):
-    return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+def make_command(flow_home, config, work, *targets):
+    return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={config}",
             f"WORK_HOME={work}", "FLOW_VARIANT=base", "NUM_CORES=1", *targets]
 
 
-def flow_variables(flow_home, work, names):
-    command = make_command(flow_home, work, *(f"print-{name}" for name in names))
+def flow_variables(flow_home, config, work, names):
+    command = make_command(flow_home, config, work, *(f"print-{name}" for name in names))
     output = subprocess.run(command[:1] + ["-s", "--no-print-directory"] + command[1:],
                             capture_output=True, text=True)
     if output.returncode != 0:
-        raise FlowError(f"the flow could not read flow/config.mk:\n{output.stderr}")
+        raise FlowError(f"the flow could not read {config.relative_to(ROOT)}:\n{output.stderr}")
     values = dict(re.findall(r"^(\w+): ?(.*)$", output.stdout, re.MULTILINE))
     return [values.get(name, "").split() for name in names]
 
@@ -72,12 +78,20 @@ def figure(log, name):
     return value
 
 
-def main():
+def main(arguments):
+    if len(arguments) > 1 or (arguments and arguments[0] not in DESIGNS):
+        raise FlowError(f"usage: flow.py [{' | '.join(DESIGNS)}], trim_sar when none is given")
+    design = arguments[0] if arguments else "trim_sar"
+    config_name, sdc_name, work_name = DESIGNS[design]
+    config = existing(FLOW / config_name)
+    sdc = existing(FLOW / sdc_name)
+
     if not os.environ.get("FLOW_HOME") or not os.environ.get("PDK_ROOT"):
         raise FlowError("FLOW_HOME and PDK_ROOT must both be set")
     flow_home = Path(os.environ["FLOW_HOME"])
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
-    logs, reports, results = (work / stage / DESIGN for stage in ("logs", "reports", "results"))
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / work_name).resolve()
+    logs, reports, results = (work / stage / "sky130hd" / design / "base"
+                              for stage in ("logs", "reports", "results"))
 
     # CLEAN START
     # Every report read below must come from this run.
@@ -86,7 +100,7 @@ def main():
         shutil.rmtree(work / stage, ignore_errors=True)
 
     # STOCK FLOW
-    run(make_command(flow_home, work), work / "flow.log")
+    run(make_command(flow_home, config, work), work / "flow.log")
 
     # ROUTING
     violations = int(metric(logs / "5_2_route.json", "detailedroute__route__drc_errors"))
@@ -101,17 +115,18 @@ def main():
     # The flow times both corners in one session, where the latency of the
     # generated comp_clk can mix them. The routed block is timed again with
     # one corner's Liberty loaded at a time, and the worst of all is taken.
-    [corners] = flow_variables(flow_home, work, ["CORNERS"])
+    [corners] = flow_variables(flow_home, config, work, ["CORNERS"])
     if not corners:
-        raise FlowError("flow/config.mk names no CORNERS")
-    libraries = flow_variables(flow_home, work, [f"{corner.upper()}_LIB_FILES" for corner in corners])
+        raise FlowError(f"{config.relative_to(ROOT)} names no CORNERS")
+    libraries = flow_variables(flow_home, config, work,
+                               [f"{corner.upper()}_LIB_FILES" for corner in corners])
     for corner, files in zip(corners, libraries):
         if len(files) != 1:
             raise FlowError(f"corner {corner} needs exactly one Liberty file, not {files}")
         env = dict(os.environ,
                    FLOW_ODB=str(existing(results / "6_final.odb")),
                    FLOW_SPEF=str(existing(results / "6_final.spef")),
-                   FLOW_SDC=str(existing(FLOW / "constraint.sdc")),
+                   FLOW_SDC=str(sdc),
                    FLOW_LIB=str(existing(Path(files[0]))))
         log = work / f"sta_{corner}.log"
         run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / "corner.tcl")], log, env)
@@ -129,7 +144,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

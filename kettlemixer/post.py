@@ -10,6 +10,7 @@ from kettlemixer import compression, intermod, records, sparams, spectrum
 
 RF = 900e6
 IF = 45e6
+LO = 855e6
 RECORD = 1 / IF            # 20 RF, 19 LO and 1 IF cycle
 SOURCE = 100.0             # differential port reference, ohm
 
@@ -99,6 +100,34 @@ def conversion(path):
     emit("p1db_dbm", point.value)
 
 
+def conversion_iq(path):
+    """Gain and P1dB of each path, and the smallest quad drain-source voltage at the lowest level."""
+    data = records.read_wrdata(os.path.join(path, "conversion_iq"))
+    time, port, envelope = records.require(data, "time", "rf", "level")
+    starts = level_records(time, envelope)
+    for path_name in ("i", "q"):
+        [output] = records.require(data, f"if{path_name}")
+        levels = [level for _, level in starts]
+        gains = [gain_db(time, port, output, start) for start, _ in starts]
+        for level, gain in zip(levels, gains):
+            print(f"path {path_name.upper()}, level {level:.2f} dBm: gain {gain:.3f} dB")
+        point = compression.input_p1db(levels, gains)
+        emit(f"cg_{path_name}_db", point.small_signal_gain)
+        if point.is_lower_bound:
+            print(f"note: path {path_name.upper()} falls less than 1 dB up to {point.value:g} dBm, "
+                  f"so p1db_{path_name}_dbm is a lower bound")
+        emit(f"p1db_{path_name}_dbm", point.value)
+
+    # One LO cycle at the end of the lowest level's record
+    start, _ = starts[0]
+    window = (time >= start + RECORD - 1 / LO) & (time <= start + RECORD)
+    names = [name for name in data if name.startswith("vds_")]
+    if len(names) != 8:
+        raise BenchError(f"expected eight quad drain-source records, found {names}")
+    smallest = min(float(np.min(data[name][window])) for name in names)
+    emit("vds_min_mv", 1000 * smallest)
+
+
 # S11
 
 def s11(path):
@@ -146,10 +175,9 @@ def balance_converged(path):
         raise BenchError(f"the balance operating point ran into errors: {errors[0]}")
 
 
-def startup(path):
-    balance_converged(path)
-    data = records.read_wrdata(os.path.join(path, "startup"))
-    time, port, output, clock, reset, ready = records.require(data, "time", "rf", "ifd", "clk", "rst", "ready")
+def search(data):
+    """Release of rst_n, rise of done and the clock edges after the release; prints the cycles."""
+    time, clock, reset, ready = records.require(data, "time", "clk", "rst", "ready")
     threshold = 0.5 * float(np.max(clock))
     if threshold <= 0:
         raise BenchError("the clock never rose")
@@ -164,23 +192,43 @@ def startup(path):
         raise BenchError("done never rose after the release of rst_n")
     done = finished[0]
     edges = rising(time, clock, threshold, release)
-    cycles = len([edge for edge in edges if edge <= done])
     print(f"release at {release * 1e9:.2f} ns, done at {done * 1e9:.2f} ns")
-    emit("cycles", cycles)
+    emit("cycles", len([edge for edge in edges if edge <= done]))
 
     # The search holds code 32 with the mute on until its first trial, four edges after
     # the release, so the muted record sits in that stretch.
-    muted_start = release + AFTER_RELEASE
-    if len(edges) < 4 or muted_start + RECORD >= edges[3]:
+    if len(edges) < 4 or release + AFTER_RELEASE + RECORD >= edges[3]:
         raise BenchError("the muted record does not end before the first trial of the search")
-    muted_if = spectrum.tone(time, output, IF, muted_start, RECORD)
+    return release, done
+
+
+def trimmed(time, port, output, release, done, suffix="", label="the muted IF record"):
+    """Offsets before and after the search, gain after it, and the mute's depth, of one IF output."""
+    muted_if = spectrum.tone(time, output, IF, release + AFTER_RELEASE, RECORD)
     after_if = spectrum.tone(time, output, IF, done + AFTER_DONE, RECORD)
-    emit("offset_before_mv", 1e3 * muted_if.dc)
-    emit("offset_after_mv", 1e3 * after_if.dc)
-    emit("gain_db", gain_db(time, port, output, done + AFTER_DONE))
+    emit(f"offset_before{suffix}_mv", 1e3 * muted_if.dc)
+    emit(f"offset_after{suffix}_mv", 1e3 * after_if.dc)
+    emit(f"gain{suffix}_db", gain_db(time, port, output, done + AFTER_DONE))
     if abs(muted_if.amplitude) == 0:
-        raise BenchError("the muted IF record holds no 45 MHz tone at all")
-    emit("mute_db", db20(after_if.amplitude) - db20(muted_if.amplitude))
+        raise BenchError(f"{label} holds no 45 MHz tone at all")
+    emit(f"mute{suffix}_db", db20(after_if.amplitude) - db20(muted_if.amplitude))
+
+
+def startup(path):
+    balance_converged(path)
+    data = records.read_wrdata(os.path.join(path, "startup"))
+    release, done = search(data)
+    time, port, output = records.require(data, "time", "rf", "ifd")
+    trimmed(time, port, output, release, done)
+
+
+def startup_iq(path):
+    balance_converged(path)
+    data = records.read_wrdata(os.path.join(path, "startup_iq"))
+    release, done = search(data)
+    time, port, in_phase, quadrature = records.require(data, "time", "rf", "ifi", "ifq")
+    trimmed(time, port, in_phase, release, done, "_i", "the muted record of the I path")
+    trimmed(time, port, quadrature, release, done, "_q", "the muted record of the Q path")
 
 
 # TWO TONES
@@ -218,7 +266,7 @@ def two_tone(path):
     emit("iip3_dbm", min(result.iip3_dbm for result in results))
 
 
-BENCHES = {"conversion": conversion, "gain": gain, "s11": s11, "startup": startup, "two_tone": two_tone}
+BENCHES = {"conversion": conversion, "conversion_iq": conversion_iq, "gain": gain, "s11": s11, "startup": startup, "startup_iq": startup_iq, "two_tone": two_tone}
 
 
 def main(argv=None):

@@ -79,25 +79,42 @@ def worst(values):
     return max(values, key=abs)
 
 
-def figures(path):
-    data = records.read_wrdata(os.path.join(path, "trim"))
+# RECORDS
+# The mixer's deck writes one differential IF, the quadrature mixer's one for each path.
+RECORDS = {
+    "mixer": ("trim", {"ifd": ""}),
+    "mixer_iq": ("trim_iq", {"ifi": "_i", "ifq": "_q"}),
+}
+
+
+def figures(path, top="mixer"):
+    name, vectors = RECORDS[top]
+    data = records.read_wrdata(os.path.join(path, name))
     if data.scale != "codes":
         raise TrimError(f"{data.path}: the scale is {data.scale!r}, not codes")
-    (levels,) = records.require(data, "ifd")
-    result = analyse(levels_by_code(data["codes"], levels))
-    for bit, weight in enumerate(result.weights):
-        print(f"bit {bit}: weight {weight * 1e3:.4f} mV, carry error {result.carry_errors[bit]:+.3f} steps")
-    return {
-        "offset_mv": 1e3 * result.offset,
-        "lsb_mv": 1e3 * result.step,
-        "carry_error_lsb": abs(worst(result.carry_errors)),
-        "headroom_mv": 1e3 * result.headroom,
-    }
+    found = {}
+    for vector, suffix in vectors.items():
+        (levels,) = records.require(data, vector)
+        result = analyse(levels_by_code(data["codes"], levels))
+        for bit, weight in enumerate(result.weights):
+            print(f"{vector} bit {bit}: weight {weight * 1e3:.4f} mV, carry error {result.carry_errors[bit]:+.3f} steps")
+        found.update({
+            f"offset{suffix}_mv": 1e3 * result.offset,
+            f"lsb{suffix}_mv": 1e3 * result.step,
+            f"carry_error{suffix}_lsb": abs(worst(result.carry_errors)),
+            f"headroom{suffix}_mv": 1e3 * result.headroom,
+        })
+    return found
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    top = arguments[0] if arguments else "mixer"
+    if top not in RECORDS or len(arguments) > 1:
+        print(f"usage: python -m kettlemixer.trim [{' | '.join(RECORDS)}]", file=sys.stderr)
+        return 2
     try:
-        found = figures(os.environ.get("SIGNOFF_DIR", "."))
+        found = figures(os.environ.get("SIGNOFF_DIR", "."), top)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,18 @@ set -u
 cd "$(dirname "$0")/.."
 out=${SIGNOFF_DIR:-build/rtl/test}
 iverilog=${IVERILOG:-iverilog}
+design=${1:-trim_sar}
 status=0
+
+case "$design" in
+    trim_sar)    sources="rtl/trim_sar.sv" ;;
+    trim_sar_iq) sources="rtl/trim_sar.sv rtl/trim_sar_iq.sv" ;;
+    *)
+        echo "rtl: no testbenches for $design (trim_sar or trim_sar_iq)" >&2
+        exit 1
+        ;;
+esac
+
 mkdir -p "$out"
 
 run() {
@@ -12,7 +23,8 @@ run() {
     figure=$2
     log=$out/$bench.log
 
-    if ! "$iverilog" -g2012 -Wall -s "$bench" -o "$out/$bench.vvp" rtl/trim_sar.sv "rtl/tb/$bench.sv" \
+    # $sources is left unquoted to split it into files.
+    if ! "$iverilog" -g2012 -Wall -s "$bench" -o "$out/$bench.vvp" $sources "rtl/tb/$bench.sv" \
             > "$out/$bench.build.log" 2>&1; then
         echo "rtl: $bench does not build" >&2
         cat "$out/$bench.build.log" >&2
@@ -36,6 +48,6 @@ run() {
     grep "^$figure = " "$log"
 }
 
-run trim_sar_tb failures
-run trim_sar_reset_tb reset_unknowns
+run "${design}_tb" failures
+run "${design}_reset_tb" reset_unknowns
 exit $status

@@ -143,5 +143,37 @@ def test_garbled_record_fails(tmp_path):
 
 def test_main_exits_non_zero_without_a_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert trim.main() == 1
+    assert trim.main([]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# QUADRATURE MIXER
+
+def write_iq(folder, codes, in_phase, quadrature, names=("ifi", "ifq")):
+    with open(folder / "trim_iq", "w") as handle:
+        handle.write(f" {'codes':<15} {names[0]:<15} {names[1]}\n")
+        for code, first, second in zip(codes, in_phase, quadrature):
+            handle.write(f" {code: .8e} {first: .8e} {second: .8e}\n")
+    return str(folder)
+
+
+def test_each_path_is_read_on_its_own(tmp_path):
+    wide = [1.2 * weight for weight in IDEAL]
+    found = trim.figures(write_iq(tmp_path, CODES, levels(4e-3, IDEAL), levels(-2e-3, wide)), "mixer_iq")
+    assert found["offset_i_mv"] == pytest.approx(4.0)
+    assert found["offset_q_mv"] == pytest.approx(-2.0)
+    assert found["lsb_i_mv"] == pytest.approx(1.0)
+    assert found["lsb_q_mv"] == pytest.approx(1.2)
+    assert found["headroom_i_mv"] == pytest.approx(27.0)
+    assert found["headroom_q_mv"] == pytest.approx(36.4)
+
+
+def test_quadrature_record_without_the_q_path_fails(tmp_path):
+    folder = write_iq(tmp_path, CODES, levels(0.0, IDEAL), levels(0.0, IDEAL), names=("ifi", "ifd"))
+    with pytest.raises(ValueError, match="ifq"):
+        trim.figures(folder, "mixer_iq")
+
+
+def test_unknown_top_is_refused(capsys):
+    assert trim.main(["nokit"]) == 2
+    assert "usage" in capsys.readouterr().err

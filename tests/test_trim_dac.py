@@ -14,6 +14,12 @@ def generator():
 
 def test_committed_netlist_is_the_generated_one():
     assert (SPICE / "trim_dac.spice").read_text() == generator().netlist()
+    assert (SPICE / "trim_dac_iq.spice").read_text() == generator().netlist("trim_dac_iq")
+
+
+def test_variant_units_are_longer_and_nothing_else_differs():
+    mixer = generator().netlist().replace("l=4 ", "l=6.8 ").replace("trim_dac", "trim_dac_iq")
+    assert generator().netlist("trim_dac_iq").splitlines()[7:] == mixer.splitlines()[6:]
 
 
 def test_binary_groups_hold_one_to_thirty_two_units():
