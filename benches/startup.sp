@@ -110,8 +110,10 @@ destroy all
 
 * START-UP
 * done rises about 490 ns after the release, and the records after it end 82 ns later.
+* The step is 20 ps: against 10 ps, the two tt draws kept their codes, their offsets
+* within 0.001 mV and their gains within 0.02 dB, in half the time.
 save rf_p rf_n if_p if_n clock reset done
-tran 10p 1100n 0 10p
+tran 20p 1100n 0 20p
 let rf = v(rf_p) - v(rf_n)
 let ifd = v(if_p) - v(if_n)
 let clk = v(clock)

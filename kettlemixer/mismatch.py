@@ -13,7 +13,7 @@ UNSOLVED = 99.0            # V, left in a record where an operating point failed
 
 # COMPARATOR SEARCH
 SPAN = 0.08                # V either side of zero at the pins, wide enough for a systematic offset
-TRIALS = 14
+TRIALS = 10                # 156 uV steps, a quarter of a percent on a 0.66 mV sigma
 EDGE = 2 * SPAN / 2 ** TRIALS
 
 

@@ -1,0 +1,129 @@
+Quadrature variant on the schematic core
+========================================
+
+``mixer_iq`` shares the transconductor, the tail bias, the match, the coils
+and the mute with ``mixer``, and hangs two quads on the pair's drains, one
+on the I LO and one on the Q LO. Each quad has its own ``loads_iq``,
+``trim_dac_iq`` and comparator. The core is not drawn yet, so its
+schematic carries wire loads taken from ``mixer_core``'s extraction. The
+figures below are from scratch runs of ``signoff sim`` on the tree of commit
+84de6e1 unless a line names another.
+
+Sizing
+------
+
+- Four gates share each drain node, so each path conducts in quarter-cycle
+  windows and carries half the branch current on average. Each load is two
+  parallel ``res_high_po_1p41`` bars of L 6.4 um, about 864 ohm a side, so
+  the DC drop stays the mixer's 0.56 V and R_eff is 463 ohm. The measured
+  gain of each path is 11.2 to 11.8 dB, about 1 dB under ``mixer``'s
+  schematic core, where the switching fundamental and R_eff gave 0.2 to
+  0.4 dB above it less 0.3 dB for the common-mode capacitors. The rows
+  hold with more than 3 dB to spare, so the loads were not raised.
+- A 1 pF MIM from each IF node to vdd holds the IF common mode against the
+  1.71 GHz current that the two paths hand back and forth. With it, the
+  smallest drain-source voltage of the eight quad devices over one LO cycle
+  at -40 dBm is 232 mV at ss_cold, 451 mV at tt and 696 mV at ff_hot
+  (conversion bench).
+- The quads are ``switching_quad`` as in ``mixer`` (W 64 um, L 0.45 um,
+  nfet_01v8_lvt). Each device now carries a quarter of the branch current
+  on average, and ``vb_lo`` feeds both quads' bias resistors, which carry
+  no DC.
+
+DAC units
+---------
+
+Symptom
+   With units of W 1 um and L 6.2 um (1.55 times less current than the
+   mixer's, as planned for R_eff of 460 ohm), eight mismatch draws at ff,
+   -20 C, 1.98 V with high resistors gave a step of up to 1.44 mV, against
+   the 1.5 mV that the trim allows. The tt step was 1.18 mV on two draws.
+
+Cause
+   The step is 2 I_unit R_eff. The plan's ratio took the nominal step of
+   the mixer as its base, while the mixer's largest step at that crossing
+   is 1.44 mV already, and the unit mirror has the same spread here.
+
+Fix
+   The units are L 6.8 um, 1.7 times less current than the mixer's. At the
+   crossing the 30 draws give 1.13 to 1.32 mV, and the range still covers
+   the balance offset by at least 14 mV at every crossing
+   (``make crossings_iq``).
+
+Wire loads against the extraction
+---------------------------------
+
+``spice/wire_load.spice`` is typed out by ``python -m kettlemixer.wireload``
+from ``signoff extract signoff/mixer_core.toml mixer_core``. It holds the
+capacitances of the nets that the variant shares with ``mixer_core``
+(gates, sources, drains, tail) and, once for each quad, those of the quad's
+LO and IF nets. Inner nets a few ohms from a pin (the pair's sources behind
+the 8 ohm R_deg) or behind a large MIM (the quad gates behind the LO
+coupling) stand for that pin, and bias nodes count as ground.
+
+``make wire_load_check`` runs the mixer's conversion and s11 benches at
+ss_cold on the extracted core and on its schematic carrying the same wire
+loads:
+
+===========================  =============  ====================  ==========
+figure at ss_cold            extracted      schematic with loads  difference
+===========================  =============  ====================  ==========
+conversion gain              12.325 dB      12.333 dB             +0.008 dB
+input P1dB                   -14.692 dBm    -14.653 dBm           +0.04 dB
+S11 at 900 MHz               -12.142 dB     -11.958 dB            +0.18 dB
+gain, ss at 85 C             10.405 dB      10.419 dB             +0.014 dB
+S11, ss at 85 C              -11.506 dB     -11.325 dB            +0.18 dB
+===========================  =============  ====================  ==========
+
+The schematic with the loads reads within 0.2 dB of the extraction, and
+on the safe side for S11, so the variant's schematic figures are read as
+they are. The variant's drains carry two quads, whose extra wiring is
+estimated from the one quad of ``mixer_core`` until the core is drawn.
+
+Tie cell in the bench fixture
+-----------------------------
+
+Symptom
+   On the second mismatch draw at tt and at ff_hot the image bench's IF
+   outputs never settled. Both paths carried a tone of about 2 mV near
+   100 MHz, ``trim_i4`` spiked to 1.78 V and ``comp_clk`` to 0.41 V.
+
+Cause
+   The fixture tied its static controls with the kit's
+   ``sky130_fd_sc_hd__conb_1``. Its two resistors are ``res_generic_po``
+   bars of 0.48 by 0.045 um, which the kit's mismatch model gives a sigma
+   of about 80%, so about one draw in nine makes one negative. A negative
+   resistor feeding a buffer input rings in the transient.
+
+Fix
+   ``bench_fixture_iq`` and ``benches/trim_iq.sp`` tie the buffers' inputs
+   with ideal sources. The first draw, whose resistors are positive, gives
+   the same figures to four digits. The mixer's own decks keep the tie
+   cell: its resistors come first in those netlists, so taking it out
+   would change every draw of every sampled row. We checked its effect on
+   the current draws instead. The comparator bench gives the same 30
+   offsets at tt and at ff_hot with ideal ties, and the calibration's loop
+   deck, rerun on the six folders of a calibration run with ideal ties,
+   moves the IF by under 1.6 uV.
+
+Simulation step
+---------------
+
+The transient benches of the variant take a 20 ps step, where the mixer's
+take 10 ps, since they are priced into CI beside the mixer's. On the
+same runs, the conversion at ss_cold moved by 0.007 dB in gain, 0.03 dB in
+P1dB and 3 mV in the smallest quad Vds; the start-up at tt kept its codes,
+its offsets within 0.002 mV and its gains within 0.016 dB; the image
+rejection at tt moved by 0.01 dB on both draws and stayed at 103.9 dB with
+no mismatch.
+
+Start-up logic
+--------------
+
+``trim_sar_iq`` ORs the two SARs' comparator clocks. Each ``trim_sar`` has
+its own reset synchroniser, so a release near a clock edge can leave one
+search a cycle behind the other, and the OR still gives both their six
+evaluations. The extra pulse falls in the other path's settle or finish
+state, which ignores it. The flow's synthesis merges the two synchronisers,
+so on silicon the searches start together. The testbench forces a one-cycle
+lag on every third draw to cover the case where they stay apart.
