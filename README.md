@@ -2,6 +2,8 @@
 
 kettlemixer is a 900 MHz double-balanced Gilbert down-conversion mixer on SKY130 for the receive path of a wearable patch radio. It mixes the RF at 900 MHz with an 855 MHz LO to a 45 MHz IF. The RF pair is linearised by a series resistor and coil in each source (RL degeneration), and a MIM capacitor from gate to source sets its effective fT near 1.9 GHz, so the gain and linearity are set by the match rather than by the bare device. At start-up the RF port is muted while the LO runs, and a SystemVerilog SAR clocked at 20 MHz trims the differential IF offset with a 6-bit current DAC at the loads. The core, the comparator and the RF mute are drawn, and every transistor figure is simulated on their extracted layouts.
 
+A second top, `mixer_iq`, rejects the image at 810 MHz in the user's baseband. It keeps the RF port, match, coils, mute, transconductor and tail bias of `mixer` and splits the drain current between two quads driven by I and Q LOs, each with its own loads, trim DAC and comparator, and `rtl/trim_sar_iq.sv` trims both paths at start-up. Its core is not drawn yet: the schematic carries `mixer_core`'s extracted capacitances on the nets they share, and the comparators and the mute are simulated from their layouts.
+
 ```
  RF port, 100 ohm diff     LO, 0.6 V pk diff, 50 ohm a side       IF to 2 kohm || 1 pF diff
     |                             |                                    ^
@@ -75,6 +77,12 @@ The datasheet is `doc/datasheet.rst`. The crossings of the ranges are in `doc/cr
 | whole mixer | `spice/mixer.spice` | | every bench of `signoff/mixer.toml` | `doc/intermod.png` |
 | SAR | `rtl/trim_sar.sv`, with `rtl/trim_sar_cosim.sv` for d_cosim | the stock OpenROAD flow (`flow/`) | `rtl`, `flow`, `startup`, `calibration` | |
 | model | `model/mixer.va` (OpenVAF) | | `model`, `calibration` | `doc/intermod.png` |
+| loads of `mixer_iq` | `spice/loads_iq.spice` | not drawn yet | `conversion`, `trim` (`signoff/mixer_iq.toml`) | |
+| trim DAC of `mixer_iq` | `spice/trim_dac_iq.spice`, typed out by `spice/trim_dac.py` | not drawn yet | `trim`, `startup` (`signoff/mixer_iq.toml`) | |
+| wire loads of `mixer_iq` | `spice/wire_load.spice`, typed out by `kettlemixer/wireload.py` from the core's extraction | | `make wire_load_check` | |
+| core of `mixer_iq` | `spice/mixer_iq_core.spice` | not drawn yet | | |
+| `mixer_iq` | `spice/mixer_iq.spice` | | every bench of `signoff/mixer_iq.toml` | `doc/image.png` |
+| SAR of `mixer_iq` | `rtl/trim_sar_iq.sv`, with `rtl/trim_sar_iq_cosim.sv` for d_cosim | the stock OpenROAD flow (`flow/config_iq.mk`) | `rtl`, `flow`, `startup` (`signoff/mixer_iq.toml`) | |
 
 The benches are ngspice decks in `benches/` (the model bench's own decks in `benches/model/`, the calibration's in `benches/calibration/`), with the bench supply, the RF tone and the IF load in `benches/fixture.spice`. The measurement code, the command benches and the gm/ID tables' generator are Python in `kettlemixer/`, and the tables are in `sizing/`. `layout/devices.py` holds the kit's device shapes that the three layout scripts share.
 
@@ -94,4 +102,4 @@ The test command that CI calls builds everything from source (the RTL, the DAC n
 make ci
 ```
 
-`.ci/run` installs the Python packages into `.venv` in the clone and then calls `make ci`. Other targets: `make check` (the tests alone), `make layout` (the three GDS files in `build/layout/`), `make model`, `make flow` (the SAR through the stock flow in `build/flow`), and, outside CI, `make two_tone` (the 900 and 905 MHz two-tone on the extracted cells at each corner) and `make crossings` (each block's shortest bench at four crossings of the ranges).
+`.ci/run` installs the Python packages into `.venv` in the clone and then calls `make ci`. Other targets: `make check` (the tests alone), `make layout` (the three GDS files in `build/layout/`), `make model`, `make flow` (the SAR through the stock flow in `build/flow`), and, outside CI, `make two_tone` (the 900 and 905 MHz two-tone on the extracted cells at each corner), `make crossings` and `make crossings_iq` (each block's shortest bench at four crossings of the ranges, for `mixer` and `mixer_iq`), `make iq_startup` (the start-up rows of `mixer_iq` at ss_cold and ff_hot), `make image_quadrature` (the image rejection of `mixer_iq` against the bench's quadrature error) and `make wire_load_check` (the mixer's gain and S11 on a schematic core with the variant's wire loads, against the extracted core).
