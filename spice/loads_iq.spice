@@ -1,12 +1,13 @@
 .subckt loads_iq vdd if_p if_n vss
 * LOAD RESISTORS
-* 864 ohm a side from two parallel bars of about 1730 ohm with their heads, drawn ABAB between
+* 780 ohm a side from two parallel bars of about 1560 ohm with their heads, drawn ABAB between
 * dummies. Each path takes half the branch current on average, 0.64 mA a node, so the drop is
-* the mixer's 0.56 V, and with the 1 kohm half of the IF load R_eff is 463 ohm.
-xrp0 vdd if_p vss sky130_fd_pr__res_high_po_1p41 l=6.4
-xrp1 vdd if_p vss sky130_fd_pr__res_high_po_1p41 l=6.4
-xrn0 vdd if_n vss sky130_fd_pr__res_high_po_1p41 l=6.4
-xrn1 vdd if_n vss sky130_fd_pr__res_high_po_1p41 l=6.4
+* 0.50 V, and with the 1 kohm half of the IF load R_eff is 438 ohm. 864 ohm, the mixer's drop,
+* left the quad 163 mV at ss, 85 C, 1.62 V with high resistors and the gain at 7.8 dB there.
+xrp0 vdd if_p vss sky130_fd_pr__res_high_po_1p41 l=5.6
+xrp1 vdd if_p vss sky130_fd_pr__res_high_po_1p41 l=5.6
+xrn0 vdd if_n vss sky130_fd_pr__res_high_po_1p41 l=5.6
+xrn1 vdd if_n vss sky130_fd_pr__res_high_po_1p41 l=5.6
 
 * COMMON-MODE CAPACITORS
 * While its LO window is open a node takes the whole 1.28 mA branch current, so each node

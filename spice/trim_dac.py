@@ -13,8 +13,8 @@ UNIT_NOTE = {
     ],
     "trim_dac_iq": [
         "* Units are nfet_01v8 W 1 L 6.8 at 1.05 uA, 1.7 times less than the mixer's, so the step",
-        "* stays near 1.05 mV at tt with R_eff at 463 ohm. At L 6.2 eight draws at ff, -20 C, 1.98 V",
-        "* with high resistors reached 1.44 mV against the 1.5 mV limit.",
+        "* stays near 1 mV at tt with R_eff at 438 ohm. At L 6.2 and R_eff 463 ohm eight draws at ff,",
+        "* -20 C, 1.98 V with high resistors reached 1.44 mV against the 1.5 mV limit.",
     ],
 }
 UNIT_LENGTH = {"trim_dac": 4, "trim_dac_iq": 6.8}
