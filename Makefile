@@ -8,7 +8,7 @@ LAYOUTS     := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/dev
 
 include rtl/rtl.mk
 
-.PHONY: all venv netlists layout model tables run flow check signoff ci two_tone crossings wire_load_check crossings_iq clean
+.PHONY: all venv netlists layout model tables run flow check signoff ci two_tone crossings wire_load_check iq_startup crossings_iq clean
 
 all: venv rtl netlists layout model
 
@@ -55,7 +55,7 @@ tables: venv
 # draws of the extracted core that CI runs, so the search has a real offset to trim.
 run: all
 	@echo "make run: the whole mixer with the SAR through d_cosim at tt, on two mismatch draws of the"
-	@echo "extracted core, comparator and mute (the startup bench). About 4 minutes on two cores; the"
+	@echo "extracted core, comparator and mute (the startup bench). About 7 minutes on two cores; the"
 	@echo "offsets before and after the trim and the gain after it are printed at the end."
 	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2 -j 2
 
@@ -146,6 +146,14 @@ image_quadrature: all
 	$(SIGNOFF) sim signoff/mixer_iq.toml image --corner tt --samples 0 --at q_late_deg=$(IMAGE_LATE) -j 3 --out build/image_quadrature/late
 	$(SIGNOFF) sim signoff/mixer_iq.toml image --corner tt --samples 0 --at q_scale=$(IMAGE_SCALE) -j 2 --out build/image_quadrature/scale
 	$(PYTHON) -m kettlemixer.image table build/image_quadrature/late build/image_quadrature/scale
+
+# START-UP OF THE QUADRATURE MIXER AT THE OUTER CORNERS
+# Outside CI, whose time holds these rows at tt: the start-up bench of mixer_iq on the
+# two mismatch samples of its rows at ss_cold and ff_hot, about 3 minutes a run.
+iq_startup: all
+	@for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/mixer_iq.toml startup --corner $$corner --samples 2 -j 2 --out build/iq_startup/$$corner || exit 1; \
+	done
 
 # CROSSINGS OF THE QUADRATURE MIXER
 # Outside CI: the same crossings as the mixer's, with ff_cold_rhigh, which is not a corner
