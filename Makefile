@@ -55,7 +55,7 @@ tables: venv
 # draws of the extracted core that CI runs, so the search has a real offset to trim.
 run: all
 	@echo "make run: the whole mixer with the SAR through d_cosim at tt, on two mismatch draws of the"
-	@echo "extracted core, comparator and mute (the startup bench). About 7 minutes on two cores; the"
+	@echo "extracted core, comparator and mute (the startup bench). About 4 minutes on two cores; the"
 	@echo "offsets before and after the trim and the gain after it are printed at the end."
 	$(SIGNOFF) sim signoff/mixer.toml startup --corner tt --samples 2 -j 2
 

@@ -282,3 +282,62 @@ current was lowered (``doc/notes/dac_step_crossing.rst``). The crossing
 rows at ss_cold with ``at = {temp = 85}`` and at ff_hot with
 ``at = {vdd = 1.62}`` give the same figures as ``ss_hot_lowv`` and
 ``ff_hot_lowv`` above.
+
+The quadrature variant
+----------------------
+
+``make crossings_iq`` appends ``benches/crossings.toml`` and
+``benches/crossings_iq.toml`` (the fourth crossing, ``ff_cold_rhigh``, which
+is not a corner of the variant's configuration) to
+``signoff/mixer_iq.toml`` and runs the conversion, s11 and power benches at
+each crossing on one draw with no mismatch, and the trim and image benches
+on the samples of their rows (30 and 2). The variant's core is its
+schematic with ``mixer_core``'s extracted capacitances, and its comparators
+and mute are extracted. The figures below come from ``make crossings_iq``
+at commit 5102205. The two paths give the same gain and P1dB to 0.001 dB,
+so one figure stands for both, and the trim and image columns give the
+worst of the I and Q paths and of the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, P1dB, smallest quad Vds
+     - S11
+     - Power
+     - DAC step, worst carry, least headroom, 30 samples
+     - Image rejection, gain imbalance, phase error, 2 samples
+   * - ``ss_cold_rlow``
+     - 12.29 dB, -14.74 dBm, 554 mV
+     - -21.5 dB
+     - 4.30 mW
+     - 0.96 mV, 0.25 step, 18.5 mV
+     - 43.7 dB, -0.108 dB, +0.14 degree
+   * - ``ff_hot_lowv``
+     - 10.72 dB, -13.17 dBm, 455 mV
+     - -25.2 dB
+     - 4.41 mW
+     - 1.00 mV, 0.21 step, 20.9 mV
+     - 45.0 dB, -0.093 dB, +0.10 degree
+   * - ``ss_hot_lowv``
+     - 8.69 dB, -13.88 dBm, 219 mV
+     - -11.7 dB
+     - 4.48 mW
+     - 1.05 mV, 0.20 step, 22.3 mV
+     - 49.4 dB, -0.013 dB, -0.41 degree
+   * - ``ff_cold_rhigh``
+     - 11.91 dB, -14.48 dBm, 530 mV
+     - -12.8 dB
+     - 5.52 mW
+     - 1.27 mV, 0.25 step, 25.6 mV
+     - 44.5 dB, -0.091 dB, +0.12 degree
+
+Every block worked and every project row of the variant held at every
+crossing. ``ss_hot_lowv`` is again the lowest in gain and S11. There the
+first loads, 864 ohm a side, had left the quads 163 mV and the gain at
+7.77 dB, under the 8 dB row; at 780 ohm it is 8.69 dB
+(``doc/notes/mixer_iq.rst``), and the crossing is held in CI by the rows
+``conversion_gain_i_slow_hot``, ``conversion_gain_q_slow_hot``,
+``input_p1db_slow_hot`` and ``s11_slow_hot``. The largest DAC step, 1.27 mV
+at ``ff_cold_rhigh``, is under 1.5 mV on all 30 samples, so that crossing
+stays outside the variant's configuration.

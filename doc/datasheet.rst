@@ -15,11 +15,15 @@ and trim DAC), the comparator and the RF mute. Every transistor figure
 below is simulated with all three extracted from their layouts
 (capacitance only) unless a column says otherwise. The match and the
 degeneration coils are lumped models outside the drawn cells. Unless a
-line names another run, the figures come from the release run of
-2026-12-25 at commit ce826c2, ``signoff run --release`` on the four
-configurations in ``signoff/``. They are simulations, not measurements.
-The plots are drawn by ``python -m kettlemixer.plots build/signoff/mixer``
-from the records of that run.
+line names another run, the figures come from the CI run of 2026-12-26 at
+commit 5102205 (``make ci`` on a clean clone), which ran the five
+configurations in ``signoff/`` to SIGNOFF PASS. The mixer's figures there
+equal those of the release run at ce826c2, except the start-up and
+calibration figures, which moved with a shorter simulation step and a
+coarser comparator search (``doc/notes/ci_runs.rst``). They are
+simulations, not measurements. The plots are drawn by ``python -m
+kettlemixer.plots build/signoff/mixer`` from the records of that run, and
+the variant's by ``python -m kettlemixer.image_plot``.
 
 Block diagram
 -------------
@@ -294,8 +298,8 @@ balance offset (mV)        -1.60, -0.69            -1.39, -0.68            -1.73
 offset before (mV)         -3.49, -0.30            -3.68, -0.22            -3.22, -0.36
 offset after (mV)          1.54, 0.90              1.24, 0.95              1.76, 0.84
 cycles to ``done``         10, 10                  10, 10                  10, 10
-mute depth (dB)            43.8, 42.6              41.9, 40.1              45.3, 44.9
-gain after ``done`` (dB)   12.55, 12.47            12.24, 12.24            11.85, 11.78
+mute depth (dB)            43.8, 42.6              41.8, 40.1              45.3, 44.9
+gain after ``done`` (dB)   12.54, 12.45            12.22, 12.22            11.84, 11.77
 =========================  ======================  ======================  ======================
 
 The balance offset is an operating point at code 32 with the LO at balance,
@@ -338,16 +342,17 @@ the same sample. The offset before calibration is the balance estimate
 =========================================  ==================  ==================  ==================  ===============
 figure (200 draws a sample)                tt (sample 1, 2)    ss_cold (1, 2)      ff_hot (1, 2)       limit
 =========================================  ==================  ==================  ==================  ===============
-residual offset, worst (mV)                2.67, 2.39          2.42, 2.89          3.23, 2.69          at most 8
+residual offset, worst (mV)                2.65, 2.38          2.42, 2.88          3.22, 2.68          at most 8
 search, longest (cycles)                   10, 10              10, 10              10, 10              at most 16
 offset before, balance estimate (mV)       19.7, 14.8          21.8, 19.8          17.4, 18.6          (stretch)
 mean DAC step (mV)                         1.164, 1.140        1.119, 1.089        1.178, 1.160
 =========================================  ==================  ==================  ==================  ===============
 
 The worst residual fell from 5.30 mV in the release run at 5fc39b6 to
-3.23 mV, with three changes at once: the comparator's sigma fell from about
+3.23 mV at ce826c2, with three changes at once: the comparator's sigma fell from about
 1.0 mV to about 0.65 mV, the unit current by 11%, and the draws no longer
-pool each instance's scale into the unit spread.
+pool each instance's scale into the unit spread. It is 3.22 mV since the
+comparators' search takes 10 halvings (156 uV steps) in place of 14.
 
 .. image:: offsets.png
 
@@ -417,3 +422,167 @@ inverter sit on the axis between the gate pins. The drawn shunts add about
 transmission gate couples the two RF gates by 22 fF
 (``doc/notes/mute_layout.rst``). S11 in the mute's own configuration is
 -16.4, -12.1 and -25.7 dB at tt, ss_cold and ff_hot.
+
+Image-reject quadrature variant
+-------------------------------
+
+``mixer_iq`` is a second top for receivers that reject the image in their
+baseband. With the LO at 855 MHz the image of the 900 MHz channel lies at
+810 MHz, inside the match's bandwidth, so ``mixer`` converts it at full
+gain. ``mixer_iq`` keeps the RF port, the match, the coils, the mute, the
+transconductor and the tail bias of ``mixer``, and splits the pair's drain
+current between two quads driven by I and Q LOs, Q lagging I by 90
+degrees. Each quad has its own loads, trim DAC and comparator, and the I and
+Q IF outputs go to the user's baseband, which forms I - jQ. Both trim
+searches run side by side in ``trim_sar_iq`` at start-up. The core of the
+variant is not drawn yet. Its schematic carries, on the nets it shares with
+``mixer_core``, the capacitances of ``mixer_core``'s extraction, and the
+comparators and the mute are simulated from their layouts
+(``doc/notes/mixer_iq.rst``).
+
+::
+
+                                       I LO           IF I to 2 kohm || 1 pF
+                                         |                   ^
+                                   +-> switching_quad --if_i--> loads_iq --+ trim_dac_iq <-- trim_i[5:0]
+                                   |                             |          comparator --> comp_i
+   rf_mute -- input_match --> transconductor (drains shared)
+                                   |                             |          comparator --> comp_q
+                                   +-> switching_quad --if_q--> loads_iq --+ trim_dac_iq <-- trim_q[5:0]
+                                         |                   v
+                                       Q LO           IF Q to 2 kohm || 1 pF
+                   trim_sar_iq (two trim_sar, one clock and reset; mute until both are done)
+
+Four gates share each drain node, so each path conducts in quarter-cycle
+windows and carries half the branch current on average. Each load is about
+780 ohm a side, 1.8 times the mixer's, with a 1 pF MIM from each IF node to
+vdd that holds the common mode against the 1.71 GHz current that the paths
+hand back and forth. The DAC units carry 1.7 times less current than the
+mixer's, so the step stays near 1 mV at tt with the larger R_eff.
+
+===============================  =========  ==============================================================
+port                             direction  function
+===============================  =========  ==============================================================
+rf_p, rf_n                       in         RF port, matched to 100 ohm differential, 0 V DC
+lo_i_p, lo_i_n, lo_q_p, lo_q_n   in         I and Q LO, AC coupled, each 0.6 V peak differential through 50 ohm a side, Q lagging I by 90 degrees
+if_i_p, if_i_n, if_q_p, if_q_n   out        I and Q IF, DC coupled, each for a 2 kohm and 1 pF differential load
+iref                             in         100 uA reference current into an NMOS diode
+mute                             in         high shorts the RF port nodes and the RF gates
+trim_i0 .. trim_i5               in         DAC code of the I path, offset binary
+trim_q0 .. trim_q5               in         DAC code of the Q path, offset binary
+comp_clk                         in         both comparators evaluate while high
+comp_i, comp_q                   out        each comparator's decision
+vdd, vss                         supply     1.62 V to 1.98 V, single ground
+===============================  =========  ==============================================================
+
+The figures of ``mixer_iq`` come from the CI run at commit 5102205 (``make
+ci`` on a clean clone), which runs ``signoff/mixer_iq.toml`` to SIGNOFF
+PASS. Every row there is the project's own, taken from the budget of the
+variant, since the specification names none. Each cell gives tt, ss_cold
+and ff_hot in that order. The core is simulated as its schematic with the
+wire loads of ``mixer_core``, which read within 0.2 dB of the extracted
+core for the mixer's gain and S11 at ss_cold (``make wire_load_check``).
+
+=========================================  ===============================  ======================  =====================
+figure                                     tt, ss_cold, ff_hot              row                     bench
+=========================================  ===============================  ======================  =====================
+conversion gain, I path                    11.44, 11.05, 10.93 dB           at least 8 dB           conversion
+conversion gain, Q path                    11.44, 11.05, 10.93 dB           at least 8 dB           conversion
+input P1dB, from each path                 -13.9, -14.5, -13.0 dBm          at least -21 dBm        conversion
+smallest quad Vds over one LO cycle        512, 297, 752 mV                 (printed)               conversion
+S11 at 900 MHz                             -16.5, -12.2, -25.2 dB           at most -10 dB          s11
+power                                      4.94 mW at tt                    at most 8 mW            power
+gain, P1dB and S11, ss at 85 C, 1.62 V     8.69 dB, -13.9 dBm, -11.7 dB     8 dB, -21 dBm, -10 dB   conversion, s11
+image rejection, 2 draws                   55.3 and 44.6, 55.0 and 46.2,    at least 30 dB          image
+                                           57.1 and 44.4 dB
+gain imbalance, Q over I, 2 draws          -0.026 and -0.093,               within 0.25 dB          image
+                                           -0.027 and -0.078,
+                                           -0.023 and -0.100 dB
+phase error, 2 draws                       -0.07 and +0.12, -0.08 and       within 2 degrees        image
+                                           +0.04, -0.08 and +0.13 degree
+image rejection, no mismatch               104.1 dB at tt                   at least 30 dB          image
+DAC step, largest of 30 draws, I and Q     1.10 and 1.11, 1.08 and 1.09,    at most 1.5 mV          trim
+                                           1.08 and 1.09 mV
+major-carry error, worst of 30, I and Q    0.20 and 0.22, 0.23 and 0.25,    at most 0.5 step        trim
+                                           0.18 and 0.20 step
+DAC range over the balance offset,         25.4 and 22.5, 24.1 and 21.2,    at least 5 mV           trim
+least of 30, I and Q                       26.0 and 23.3 mV
+=========================================  ===============================  ======================  =====================
+
+The balance offsets of the 30 draws lie within -8.8 to +8.0 mV at every
+corner.
+
+The start-up run trims both paths in transistors, with ``trim_sar_iq``
+through d_cosim, the -40 dBm tone on throughout and the same clock and
+reset as the mixer's start-up bench, on two mismatch draws. Its rows hold
+at tt in CI, and ``make iq_startup`` runs ss_cold and ff_hot on the same two
+samples (at commit 5102205). A CI run at commit 836b284 that held the rows
+at all three corners took 1,807 s and 13,249 CPU seconds, over the
+30-minute ceiling and the 3.5 core-hour limit, so they went back to tt; its
+ss_cold and ff_hot figures equal those of ``make iq_startup``. Every run met
+every row:
+
+=====================  =================  =================  =================  ==================
+figure, 2 draws        tt (CI)            ss_cold            ff_hot             row
+=====================  =================  =================  =================  ==================
+offset after, I path   0.11, 1.10 mV      0.15, 1.18 mV      0.04, 1.01 mV      within 8 mV
+offset after, Q path   1.49, 1.44 mV      1.42, 1.43 mV      1.53, 1.45 mV      within 8 mV
+search                 10, 10 cycles      10, 10 cycles      10, 10 cycles      at most 16 cycles
+mute depth, I path     43.9, 42.9 dB      43.0, 41.2 dB      45.3, 45.1 dB      at least 30 dB
+mute depth, Q path     43.8, 42.9 dB      42.5, 41.2 dB      45.3, 45.1 dB      at least 30 dB
+gain after done, I     11.35, 11.41 dB    10.96, 11.03 dB    10.86, 10.91 dB    (printed)
+gain after done, Q     11.32, 11.41 dB    10.93, 11.04 dB    10.82, 10.91 dB    (printed)
+=====================  =================  =================  =================  ==================
+
+The image bench runs the whole ``mixer_iq`` with a -40 dBm tone at 900 MHz
+and then, in a second transient of the same deck, at 810 MHz, each with a
+coherent 22.2 ns record after 240 ns of settling. The baseband's
+combination is z = I - jQ, since the Q output leads the I output by 90
+degrees at the IF when the RF lies above the LO. The rejection is
+|z(900)|^2 over |z(810)|^2, and the post fails unless the IF has stopped
+moving over the record before. With no mismatch the two paths are alike and
+the rejection is over 90 dB, so the sampled figures are set by the paths'
+own mismatch.
+
+.. image:: image.png
+
+The plot is drawn from the records of the first tt draw of that CI run:
+the I and Q outputs over the record at 900 MHz, and the spectrum of I - jQ
+for the wanted and the image tone.
+
+Both quads share the drain nodes, so each conduction window opens and
+closes where an I gate crosses a Q gate. A quadrature error of the bench
+LO therefore does not pass straight into the outputs, and the rejection
+against it is measured, not computed from the imbalance. ``make
+image_quadrature`` runs the image bench at tt with no mismatch and the
+bench's Q LO late or scaled:
+
+=====================  =================  ==================  =================  ===============
+bench error            if read as the     image rejection     gain imbalance     phase error
+                       paths' imbalance
+=====================  =================  ==================  =================  ===============
+none                   (no image)         104.1 dB            0.000 dB           0.00 degree
+Q late by 0.5 degree   47.2 dB            54.5 dB             -0.004 dB          0.20 degree
+Q late by 1 degree     41.2 dB            48.5 dB             -0.007 dB          0.40 degree
+Q late by 2 degrees    35.2 dB            42.5 dB             -0.015 dB          0.79 degree
+Q amplitude +1%        46.1 dB            47.3 dB             0.070 dB           0.01 degree
+Q amplitude +0.25 dB   36.8 dB            38.1 dB             0.204 dB           0.02 degree
+=====================  =================  ==================  =================  ===============
+
+A Q LO late by d leaves about 0.4 d of phase error between the outputs,
+so the rejection is about 7 dB better than the imbalance formula gives for
+the bench error, while about 80% of an amplitude error passes into gain
+imbalance. The table comes from ``make image_quadrature`` at commit
+5102205, on a tt draw with no mismatch.
+
+The logic of both paths, ``rtl/trim_sar_iq.sv``, is two ``trim_sar``
+instances on one clock and reset. ``mute`` holds until both searches are
+done, ``done`` rises when both are, and the comparator clocks are ORed, so
+that a search started a cycle late still gets its six evaluations. Its
+testbench (two loops with different offsets, unequal DAC steps and
+comparator offsets, reset released on and beside a clock edge and in
+mid-search) reports 0 failures, and the reset test leaves 0 outputs
+unknown. The stock flow routes it with 0 violations, 2.15 ns of setup
+slack and 0.20 ns of hold slack. The planted fault ``q_lo_swapped``, the Q
+quad's LO pins swapped, is caught by the image row with no mismatch, where
+the rejection reads -107.0 dB.

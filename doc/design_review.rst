@@ -7,7 +7,10 @@ below was shown with a failing case. The tables keep the case, its
 severity, what was changed and where it is covered now. The numbers 1 to 14
 are those of the plan's review. Two cases from a later reading of the plan
 are lettered A and B, and the review of the first cut is lettered C to G.
-Findings 15 to 22 come from the third round, after the core was drawn.
+Findings 15 to 22 come from the third round, after the core was drawn, and
+findings 23 to 27 from the fourth, on the image-reject quadrature variant.
+The reviews of the drawn comparator and mute and of the quadrature change
+are lettered H to K and L to P.
 
 Plan review
 -----------
@@ -353,8 +356,73 @@ Third round, after the drawn core
      - ``residual_offset``; the split is tested on instances of a known
        scale in ``tests/test_calibration.py``.
 
-Review of this change
----------------------
+Fourth round, the quadrature variant
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Four quad gates share each drain node of the variant, so each path
+       conducts in quarter-cycle windows, and each IF node carries 0.52 to
+       0.64 mA of common-mode current at 1.71 GHz. With only its wiring on
+       the node, the IF dips 0.22 to 0.43 V in each window against 0.16 V
+       of spare at ss_cold, and the quad falls into triode.
+     - high
+     - ``loads_iq`` has a 1 pF MIM from each IF node to vdd. The loads are
+       sized from the average current and the headroom from the peak, and
+       the gain was taken from the switching fundamental.
+     - The conversion twin prints the smallest quad drain-source voltage
+       over one LO cycle: 512, 297 and 752 mV at tt, ss_cold and ff_hot,
+       and 219 mV at the slow and hot crossing, which is held as rows.
+       ``make crossings_iq`` runs it at the crossings.
+   * - 24
+     - The variant's CPU was summed wrongly and priced on the extracted
+       core, while CI was already near its ceiling.
+     - high
+     - Priced from the first measured runs. The variant's transient
+       benches take a 20 ps step, the mixer's start-up bench too, and the
+       calibration's comparator search takes 10 halvings in place of 14.
+       The planted faults are aimed at rows at the typical corner. The
+       variant's start-up rows hold at tt in CI, with the reason in the
+       configuration, and ``make iq_startup`` runs ss_cold and ff_hot: a CI
+       run with them at three corners took 1,807 s and 13,249 CPU seconds.
+     - The CI run in ``doc/notes/ci_runs.rst``, with each check's wall
+       time and CPU.
+   * - 25
+     - A table of image rejection against bench quadrature error computed
+       from the imbalance would be wrong, because the window edges sit
+       where the I and Q gates cross.
+     - medium
+     - The table is measured by ``make image_quadrature`` at tt.
+     - The datasheet's table, from ``make image_quadrature``: a bench Q late by 2 degrees gives about 0.8 degree at the outputs and 42 dB of rejection, where the formula gives 35 dB.
+   * - 26
+     - The variant's rows would be judged on a schematic that reads kinder
+       than the drawn circuit.
+     - medium
+     - The IQ core's schematic carries ``mixer_core``'s extracted
+       capacitances on the nets it shares with it, typed out by
+       ``python -m kettlemixer.wireload``.
+     - ``make wire_load_check``: the mixer's gain and S11 at ss_cold on
+       the schematic with those loads read within 0.2 dB of the extracted
+       core (``doc/notes/mixer_iq.rst``), so the variant's schematic
+       figures are read as they are.
+   * - 27
+     - Raising the tail for gain costs headroom and gives less than
+       claimed.
+     - low
+     - The lever was dropped. The tail stays at 2.6 mA.
+     - The conversion twin: 10.93 dB at ff_hot and 8.69 dB at the slow and hot crossing, the lowest, against the 8 dB row.
+
+
+Review of the drawn comparator and mute
+--------------------------------------
 
 After the release run at ce826c2 the diffs of ``kettlemixer/decks.py``,
 ``kettlemixer/runs.py``, ``kettlemixer/mismatch.py``,
@@ -413,3 +481,82 @@ defines a drawn cell a second time.
        the rest stands as measured.
      - The CI runs in ``doc/notes/ci_runs.rst``.
 
+Review of the quadrature change
+-------------------------------
+
+The circuit files of the variant (``spice/loads_iq.spice``,
+``spice/mixer_iq_core.spice``, ``spice/mixer_iq.spice``, the DAC generator,
+``kettlemixer/wireload.py`` and its output), its decks and
+posts, ``rtl/trim_sar_iq.sv``, the changes to ``rtl/test.sh``,
+``rtl/rtl.mk`` and ``flow/flow.py``, ``flow/config_iq.mk`` and
+``flow/constraint_iq.sdc``, and the measurement part of
+``kettlemixer/image.py`` (records, phasors, combination, sign, imbalance,
+phase and settling) were read as a whole before the last CI run. The testbenches
+``rtl/tb/trim_sar_iq_tb.sv`` and ``rtl/tb/trim_sar_iq_reset_tb.sv``,
+``kettlemixer/image_plot.py``, the table part of ``kettlemixer/image.py``
+and ``tests/test_image.py`` were checked by their results (the planted
+logic bugs that the testbench caught, the tests, the plot and the table),
+not read line by line. ``duplicates --change`` finds the variant's
+testbenches repeating parts of the SAR's (the main loop and the reset
+test's sampling) and the d_cosim prelude of ``rtl/trim_sar_cosim.sv``;
+they stay, because each testbench and each simulation top is a
+self-contained file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L
+     - On one of two mismatch draws at tt and at ff_hot the image bench's
+       IF never settled: a tone near 100 MHz rode on both paths, because
+       the kit's tie cell in the fixture drew a negative resistor (its
+       0.48 by 0.045 um poly bars have a mismatch sigma near 80%) and its
+       node rang.
+     - medium
+     - The variant's fixture and trim deck tie the buffers' inputs with
+       ideal sources. The mixer's decks keep the tie cell, whose removal
+       would redraw every sampled row; its comparator bench gives the same
+       30 offsets at tt and ff_hot with ideal ties, and its calibration loop
+       deck moves the differential IF by at most 1 uV on six draws.
+     - The image bench's settling check, which fails a run whose IF moves
+       over the record before; ``doc/notes/mixer_iq.rst``.
+   * - M
+     - The variant's DAC units at L 6.2 um gave a step of 1.44 mV on eight
+       draws at ff, -20 C, 1.98 V with high resistors, against 1.5 mV.
+     - medium
+     - L 6.8 um; 1.32 mV is the largest of 30 draws there.
+     - ``make crossings_iq``, ``doc/crossings.rst``.
+   * - N
+     - With loads of 864 ohm a side the variant's gain fell to 7.77 dB at
+       ss, 85 C, 1.62 V with high resistors, under its 8 dB row, with
+       163 mV across the quads.
+     - high
+     - Loads of 780 ohm a side; 8.69 dB there, and 10.93 dB at the worst
+       sign-off corner.
+     - Rows ``conversion_gain_i_slow_hot``, ``conversion_gain_q_slow_hot``,
+       ``input_p1db_slow_hot`` and ``s11_slow_hot`` in CI.
+   * - O
+     - The first release run held the variant's sampled rows (image and
+       trim) at tt alone, because signoff runs a sampled row at the typical
+       corner unless it lists its corners.
+     - medium
+     - Each sampled row lists tt, ss_cold and ff_hot.
+     - The CI run, which prints them at the three corners.
+   * - P
+     - With the variant beside them, the configurations took 12,490 CPU
+       seconds in the release run at dd7349a, and ``signoff/mixer.toml``
+       1,910 s of wall time, over the 30-minute ceiling, before the
+       variant's sampled rows ran at three corners.
+     - high
+     - The variant's transient benches and the mixer's start-up bench take
+       a 20 ps step (the start-up run from 412 to 209 s), and the
+       calibration's comparator search 10 halvings. The mixer's comparator
+       fault is aimed at the residual row's typical corner and the
+       variant's fault at its image row with no mismatch, with no run
+       added.
+     - The CI run in ``doc/notes/ci_runs.rst``.

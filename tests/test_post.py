@@ -185,3 +185,85 @@ def test_gain_of_a_record_that_ends_before_its_record_fails(tmp_path):
 def test_gain_of_a_missing_record_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         post.gain(str(tmp_path))
+
+
+# QUADRATURE MIXER
+
+def conversion_iq_record(path, gains_i_db, gains_q_db, vds=0.3, dip=0.1, vds_names=8):
+    step = post.STEP_SETTLE + post.RECORD
+    stop = post.FIRST_SETTLE + post.LEVELS * step + 0.1e-9
+    time = np.arange(0, stop, 5e-12)
+    levels = [-40, -20, -14, -10, -6]
+    envelope = np.empty_like(time)
+    gain_i = np.empty_like(time)
+    gain_q = np.empty_like(time)
+    for index in range(post.LEVELS):
+        begin = 0 if index == 0 else post.FIRST_SETTLE + index * step
+        chosen = time >= begin
+        envelope[chosen] = math.sqrt(8 * post.SOURCE * 1e-3 * 10 ** (levels[index] / 10)) / 2
+        gain_i[chosen] = 10 ** (gains_i_db[index] / 20)
+        gain_q[chosen] = 10 ** (gains_q_db[index] / 20)
+    port = envelope * np.sin(2 * np.pi * post.RF * time)
+    in_phase = gain_i * envelope * np.sin(2 * np.pi * post.IF * time)
+    quadrature = gain_q * envelope * np.cos(2 * np.pi * post.IF * time)
+    names = ["time", "rf", "ifi", "ifq", "level"]
+    columns = [time, port, in_phase, quadrature, envelope]
+    for index in range(vds_names):
+        names.append(f"vds_{index}")
+        columns.append(vds + index * 0.01 - dip * (index == 5) * (np.sin(2 * np.pi * post.LO * time) > 0.99))
+    write(path / "conversion_iq", names, columns)
+
+
+def test_conversion_iq_reads_each_path_and_the_smallest_vds(tmp_path, capsys):
+    conversion_iq_record(tmp_path, [10.0, 9.9, 9.5, 8.5, 6.0], [9.0, 9.0, 8.9, 8.6, 7.9])
+    post.conversion_iq(str(tmp_path))
+    found = figures(capsys)
+    assert found["cg_i_db"] == pytest.approx(10.0, abs=0.01)
+    assert found["cg_q_db"] == pytest.approx(9.0, abs=0.01)
+    assert found["p1db_i_dbm"] == pytest.approx(-14 + 4 * 0.5 / 1.0, abs=0.05)
+    assert found["p1db_q_dbm"] == pytest.approx(-10 + 4 * 0.6 / 0.7, abs=0.05)
+    assert found["vds_min_mv"] == pytest.approx(250, abs=0.5)
+
+
+def test_conversion_iq_fails_without_every_quad_device(tmp_path):
+    conversion_iq_record(tmp_path, [10.0] * 5, [10.0] * 5, vds_names=7)
+    with pytest.raises(post.BenchError, match="eight"):
+        post.conversion_iq(str(tmp_path))
+
+
+def startup_iq_record(path, after_i=1e-3, after_q=-2e-3, release=615e-9, done=1105.3e-9, stop=1300e-9):
+    time = np.arange(0, stop, 5e-12)
+    rf_amplitude = 4.472e-3
+    rf = rf_amplitude * np.cos(2 * np.pi * post.RF * time)
+    level = np.where(time < done, 0.01, 1.0) * rf_amplitude
+    in_phase = np.where(time < done, -8e-3, after_i) + 3.0 * level * np.cos(2 * np.pi * post.IF * time)
+    quadrature = np.where(time < done, 5e-3, after_q) + 2.0 * level * np.sin(2 * np.pi * post.IF * time)
+    clock = np.where(((time - 5e-9) % 50e-9) < 25e-9, 1.8, 0.0) * (time >= 5e-9)
+    reset = np.where((time < 0.5e-9) | (time >= release), 1.8, 0.0)
+    ready = np.where(time >= done, 1.8, 0.0)
+    write(path / "startup_iq", ["time", "rf", "ifi", "ifq", "clk", "rst", "ready"],
+          [time, rf, in_phase, quadrature, clock, reset, ready])
+    (path / "balance.log").write_text(BALANCE_LOG)
+
+
+def test_startup_iq_reads_both_paths(tmp_path, capsys):
+    startup_iq_record(tmp_path)
+    post.startup_iq(str(tmp_path))
+    found = figures(capsys)
+    assert found["cycles"] == 10
+    assert found["offset_before_i_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert found["offset_before_q_mv"] == pytest.approx(5.0, abs=0.01)
+    assert found["offset_after_i_mv"] == pytest.approx(1.0, abs=0.01)
+    assert found["offset_after_q_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert found["gain_i_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert found["gain_q_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert found["mute_i_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["mute_q_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_startup_iq_fails_without_the_q_record(tmp_path):
+    startup_iq_record(tmp_path)
+    text = (tmp_path / "startup_iq").read_text().replace(" ifq ", " ifd ")
+    (tmp_path / "startup_iq").write_text(text)
+    with pytest.raises(ValueError, match="ifq"):
+        post.startup_iq(str(tmp_path))

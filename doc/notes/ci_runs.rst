@@ -128,3 +128,79 @@ the 3.5 core-hour limit and over the 3 core-hour aim. What is left to cut
 without cutting a row or a sample: the start-up bench's settling before
 the release of ``rst_n``, and the calibration fault, which reruns the whole
 calibration at every corner (about 480 s of the run).
+
+Quadrature variant
+------------------
+
+``signoff/mixer_iq.toml`` runs beside the four configurations of the
+mixer. Its first measured runs on the schematic core, in a release run of
+all five at commit dd7349a with the image and trim rows at tt alone,
+took 1,715 CPU seconds, against the plan's estimate of about 2,100.
+The whole release run took 12,490 CPU seconds, and ``signoff/mixer.toml``
+took 1,910 s of wall time (spec 1,391 s, faults 515 s), over the 30-minute
+ceiling, while it shared the machine with the variant. Holding the
+variant's sampled rows at three corners would add about 600 CPU seconds.
+The levers taken, none of which cuts a row or a sample:
+
+- The variant's transient benches (conversion, image, start-up) take a
+  20 ps step. On the same draws the figures moved by 0.01 dB or less, and
+  the start-up run took half the time.
+- The mixer's start-up bench takes a 20 ps step too. On the two tt draws
+  the codes, the offsets within 0.001 mV and the gains within 0.02 dB were
+  kept, and a run took 209 s in place of 412 s with four runs side by side.
+- The calibration's comparator search takes 10 halvings in place of 14,
+  which leaves a 156 uV step against a comparator sigma near 0.66 mV. The
+  worst residual moved from 3.23 to 3.22 mV.
+- The planted comparator fault is aimed at a project row that holds the
+  locked residual row at tt (``residual_offset_typical``), on the same runs,
+  so it reruns two calibration samples in place of six. The variant's
+  planted fault is aimed at its image row with no mismatch, one run.
+- The variant's start-up rows hold at tt in CI, and ``make iq_startup``
+  runs ss_cold and ff_hot (results in the datasheet). A CI run at commit
+  836b284 that held them at the three corners passed, but took 1,807 s of
+  wall time (``make ci`` 1,795 s) and 13,249 CPU seconds (3.68
+  core-hours), over both bounds, so the next commit returned them to tt.
+  Its other figures equal those of the run below, and its ss_cold and
+  ff_hot start-up figures those of ``make iq_startup``.
+
+The CI run of commit 5102205 followed on a clean clone, as
+``CI=true HOME=$(mktemp -d) bash .ci/run`` under the machine's environment,
+with nothing else running. The circuits, benches and configurations are
+those of commit 2ffa462, which returned the start-up rows to tt.
+It passed in 1,592 s of wall time (26 min 32 s; ``make ci`` 1,579 s) and
+took 11,712 CPU seconds (11,096 s user and 616 s system, 3.25 core-hours),
+from ``/usr/bin/time`` around ``.ci/run``. Each configuration ended in
+SIGNOFF PASS, with the lock not applicable because the clone has no
+``../shared/lock``. All 799 figures of the mixer's four configurations
+equal those of the release run at dd7349a. Wall time of each check, from
+the logs (CI measures CPU for the whole run only; the CPU of each
+configuration in the release run at dd7349a is given beside it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - checks, wall time in CI
+     - CPU in the release run at dd7349a
+   * - ``signoff/mixer.toml``
+     - spec 1,399 s, faults 150 s
+     - 9,969 s
+   * - ``signoff/mixer_iq.toml``
+     - spec 793 s, faults 126 s
+     - 1,715 s, before its sampled rows ran at three corners
+   * - ``signoff/comparator.toml``
+     - DRC 11 s, LVS 1 s, extraction 1 s, spec 252 s, faults 4 s
+     - 661 s
+   * - ``signoff/mixer_core.toml``
+     - DRC 28 s, LVS 3 s, extraction 3 s, spec 92 s, faults 14 s
+     - 109 s
+   * - ``signoff/rf_mute.toml``
+     - DRC 31 s, LVS 5 s, extraction 4 s, spec 18 s, faults 14 s
+     - 36 s
+
+The wall time is under the 30-minute ceiling and the CPU under the 3.5
+core-hour limit, but over the 3 core-hour aim. The mixer's faults now take
+150 s in place of 515 s. What is left to cut without cutting a row or a
+sample: the calibration itself (16 instances, the comparator search and
+200 model draws a sample), and the start-up bench's settling before the
+release of ``rst_n``.

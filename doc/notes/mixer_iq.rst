@@ -14,21 +14,44 @@ Sizing
 
 - Four gates share each drain node, so each path conducts in quarter-cycle
   windows and carries half the branch current on average. Each load is two
-  parallel ``res_high_po_1p41`` bars of L 6.4 um, about 864 ohm a side, so
-  the DC drop stays the mixer's 0.56 V and R_eff is 463 ohm. The measured
-  gain of each path is 11.2 to 11.8 dB, about 1 dB under ``mixer``'s
-  schematic core, where the switching fundamental and R_eff gave 0.2 to
-  0.4 dB above it less 0.3 dB for the common-mode capacitors. The rows
-  hold with more than 3 dB to spare, so the loads were not raised.
+  parallel ``res_high_po_1p41`` bars of L 5.6 um, about 780 ohm a side, so
+  the DC drop is 0.50 V against the mixer's 0.56 V, and R_eff is 438 ohm
+  (see the slow and hot crossing below). The gain of each path is about
+  1 dB under ``mixer``'s schematic core, where the switching fundamental and
+  R_eff gave 0.2 to 0.4 dB above it less 0.3 dB for the common-mode
+  capacitors.
 - A 1 pF MIM from each IF node to vdd holds the IF common mode against the
-  1.71 GHz current that the two paths hand back and forth. With it, the
-  smallest drain-source voltage of the eight quad devices over one LO cycle
-  at -40 dBm is 232 mV at ss_cold, 451 mV at tt and 696 mV at ff_hot
-  (conversion bench).
+  1.71 GHz current that the two paths hand back and forth. The conversion
+  bench prints the smallest drain-source voltage of the eight quad devices
+  over one LO cycle at -40 dBm.
 - The quads are ``switching_quad`` as in ``mixer`` (W 64 um, L 0.45 um,
   nfet_01v8_lvt). Each device now carries a quarter of the branch current
   on average, and ``vb_lo`` feeds both quads' bias resistors, which carry
   no DC.
+
+Slow and hot crossing
+---------------------
+
+Symptom
+   With loads of 864 ohm a side, the mixer's drop, ``make crossings_iq``
+   gave 7.77 dB of gain in each path at ss, 85 C, 1.62 V with high
+   resistors, under the 8 dB row, with 163 mV left across the quad. The
+   three sign-off corners had given 11.2 dB or more.
+
+Cause
+   The mixer loses 1.9 dB between ss_cold and that crossing, from the
+   pair's gm. The variant lost 3.5 dB, because its quads also leave
+   saturation: the quarter-cycle windows put the whole branch current into
+   one load at a time, and what the common-mode MIM leaves of the dip comes
+   on top of the DC drop.
+
+Fix
+   Loads of 780 ohm a side (bars of L 5.6 um in place of 6.4 um) lift the
+   IF common mode by about 50 mV. The crossing then gives 8.69 dB with
+   219 mV across the quad, while tt falls from 11.82 to 11.44 dB and
+   ss_cold from 11.23 to 11.05 dB (scratch runs on the tree of commit
+   6c7ceee with the new loads). The crossing is held in CI as rows at
+   ss_cold with the temperature at 85 C, as in the mixer.
 
 DAC units
 ---------
@@ -45,10 +68,10 @@ Cause
    is 1.44 mV already, and the unit mirror has the same spread here.
 
 Fix
-   The units are L 6.8 um, 1.7 times less current than the mixer's. At the
-   crossing the 30 draws give 1.13 to 1.32 mV, and the range still covers
-   the balance offset by at least 14 mV at every crossing
-   (``make crossings_iq``).
+   The units are L 6.8 um, 1.7 times less current than the mixer's. With
+   the loads at 864 ohm the 30 draws at the crossing gave 1.13 to 1.32 mV,
+   and the lower loads take the step down by about 5% more
+   (``doc/crossings.rst``).
 
 Wire loads against the extraction
 ---------------------------------
@@ -103,8 +126,8 @@ Fix
    would change every draw of every sampled row. We checked its effect on
    the current draws instead. The comparator bench gives the same 30
    offsets at tt and at ff_hot with ideal ties, and the calibration's loop
-   deck, rerun on the six folders of a calibration run with ideal ties,
-   moves the IF by under 1.6 uV.
+   deck, rerun with ideal ties in the six run folders of an earlier
+   calibration run, moves the differential IF by at most 1 uV.
 
 Simulation step
 ---------------
