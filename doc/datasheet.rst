@@ -505,8 +505,8 @@ DAC step, largest of 30 draws, I and Q     1.10 and 1.11, 1.08 and 1.09,    at m
                                            1.08 and 1.09 mV
 major-carry error, worst of 30, I and Q    0.20 and 0.22, 0.23 and 0.25,    at most 0.5 step        trim
                                            0.18 and 0.20 step
-DAC range over the balance offset,         25.4 and 22.5, 24.1 and 21.2,    at least 5 mV           trim
-least of 30, I and Q                       26.0 and 23.3 mV
+DAC range over the offset, least of 30     25.4 and 22.5, 24.1 and 21.2,    at least 5 mV           trim
+                                           26.0 and 23.3 mV
 =========================================  ===============================  ======================  =====================
 
 The balance offsets of the 30 draws lie within -8.8 to +8.0 mV at every
