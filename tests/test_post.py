@@ -121,18 +121,25 @@ def test_startup_fails_on_a_missing_log(tmp_path):
 
 # CONVERSION
 
-def conversion_record(path, gains_db):
+def level_steps(*gain_tracks):
+    """Time, open-circuit envelope a side and a linear gain track for each list of five gains (dB)."""
     step = post.STEP_SETTLE + post.RECORD
     stop = post.FIRST_SETTLE + post.LEVELS * step + 0.1e-9
     time = np.arange(0, stop, 5e-12)
     levels = [-40, -20, -14, -10, -6]
     envelope = np.empty_like(time)
-    gain = np.empty_like(time)
+    gains = [np.empty_like(time) for _ in gain_tracks]
     for index in range(post.LEVELS):
         begin = 0 if index == 0 else post.FIRST_SETTLE + index * step
         chosen = time >= begin
         envelope[chosen] = math.sqrt(8 * post.SOURCE * 1e-3 * 10 ** (levels[index] / 10)) / 2
-        gain[chosen] = 10 ** (gains_db[index] / 20)
+        for gain, track in zip(gains, gain_tracks):
+            gain[chosen] = 10 ** (track[index] / 20)
+    return time, envelope, gains
+
+
+def conversion_record(path, gains_db):
+    time, envelope, [gain] = level_steps(gains_db)
     port = envelope * np.sin(2 * np.pi * post.RF * time)
     output = gain * envelope * np.sin(2 * np.pi * post.IF * time)
     write(path / "conversion", ["time", "rf", "ifd", "level"], [time, port, output, envelope])
@@ -190,19 +197,7 @@ def test_gain_of_a_missing_record_fails(tmp_path):
 # QUADRATURE MIXER
 
 def conversion_iq_record(path, gains_i_db, gains_q_db, vds=0.3, dip=0.1, vds_names=8):
-    step = post.STEP_SETTLE + post.RECORD
-    stop = post.FIRST_SETTLE + post.LEVELS * step + 0.1e-9
-    time = np.arange(0, stop, 5e-12)
-    levels = [-40, -20, -14, -10, -6]
-    envelope = np.empty_like(time)
-    gain_i = np.empty_like(time)
-    gain_q = np.empty_like(time)
-    for index in range(post.LEVELS):
-        begin = 0 if index == 0 else post.FIRST_SETTLE + index * step
-        chosen = time >= begin
-        envelope[chosen] = math.sqrt(8 * post.SOURCE * 1e-3 * 10 ** (levels[index] / 10)) / 2
-        gain_i[chosen] = 10 ** (gains_i_db[index] / 20)
-        gain_q[chosen] = 10 ** (gains_q_db[index] / 20)
+    time, envelope, [gain_i, gain_q] = level_steps(gains_i_db, gains_q_db)
     port = envelope * np.sin(2 * np.pi * post.RF * time)
     in_phase = gain_i * envelope * np.sin(2 * np.pi * post.IF * time)
     quadrature = gain_q * envelope * np.cos(2 * np.pi * post.IF * time)
