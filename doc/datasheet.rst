@@ -207,7 +207,7 @@ extracted cells, through the core's pins: the conversion transconductance
 into held IF pins, the IF impedance from an injected current, the mute
 depth and the LO ripple at the comparator, and the third-order coefficient
 from a 900 and 915 MHz two-tone at -37 and -32 dBm a tone read at the
-loaded IF. The fitted parameters of the release run:
+loaded IF. The fitted parameters of the CI run:
 
 =====================================  ============  ============  ============
 parameter                              tt            ss_cold       ff_hot
@@ -245,7 +245,7 @@ ss_cold    -4.83 dBm       -4.74 dBm       2.95       33.3 dB
 ff_hot     -4.54 dBm       -4.21 dBm       2.86       29.1 dB
 =========  ==============  ==============  =========  ==========================
 
-The model's IIP3 from the release run sits beside it:
+The model's IIP3 from the CI run sits beside it:
 
 =========  ==============  ==============  ==========
 corner     extracted       model           difference
