@@ -16,10 +16,12 @@ Sizing
   windows and carries half the branch current on average. Each load is two
   parallel ``res_high_po_1p41`` bars of L 5.6 um, about 780 ohm a side, so
   the DC drop is 0.50 V against the mixer's 0.56 V, and R_eff is 438 ohm
-  (see the slow and hot crossing below). The gain of each path is about
-  1 dB under ``mixer``'s schematic core, where the switching fundamental and
-  R_eff gave 0.2 to 0.4 dB above it less 0.3 dB for the common-mode
-  capacitors.
+  (see the slow and hot crossing below). In the CI run at 5102205 the gain
+  of each path is 11.44, 11.05 and 10.93 dB at tt, ss_cold and ff_hot,
+  0.9 to 1.3 dB under ``mixer`` on its extracted core, where the switching
+  fundamental and R_eff had promised 0.2 to 0.4 dB above it less 0.3 dB for
+  the common-mode capacitors. The rows hold with 2.9 dB to spare, and with
+  0.7 dB at the slow and hot crossing.
 - A 1 pF MIM from each IF node to vdd holds the IF common mode against the
   1.71 GHz current that the two paths hand back and forth. The conversion
   bench prints the smallest drain-source voltage of the eight quad devices
