@@ -8,7 +8,7 @@ LAYOUTS     := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/dev
 
 include rtl/rtl.mk
 
-.PHONY: all venv netlists layout model tables run flow check signoff ci two_tone crossings wire_load_check iq_startup crossings_iq clean
+.PHONY: all venv netlists layout model tables run flow check signoff ci two_tone crossings wire_load_check image_quadrature iq_startup crossings_iq clean
 
 all: venv rtl netlists layout model
 
@@ -139,8 +139,6 @@ wire_load_check: all build/wire_load.toml
 # paths.
 IMAGE_LATE   := 0,0.5,1,2
 IMAGE_SCALE  := 1.01,1.029201
-
-.PHONY: image_quadrature
 
 image_quadrature: all
 	$(SIGNOFF) sim signoff/mixer_iq.toml image --corner tt --samples 0 --at q_late_deg=$(IMAGE_LATE) -j 3 --out build/image_quadrature/late

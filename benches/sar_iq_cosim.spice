@@ -3,7 +3,7 @@
 * mute_b, done_b and cclk_b, each a logic level at 0 V or vdd. The including deck sets vdd.
 * The SARs run under their simulation-only d_cosim top, which steps every output through z,
 * high and low in its first 3 ps so that d_cosim's record of the outputs is set (see
-* rtl/trim_sar_iq_cosim.sv). Those steps leave d_cosim at 0.3 ns, and the outputs are gated off
+* rtl/cosim_prelude.sv). Those steps leave d_cosim at 0.3 ns, and the outputs are gated off
 * until 1 ns, so the pins see the same thing whichever of them d_cosim drops.
 abridge [clock reset comp_i comp_q] [clk_d rst_d compi_d compq_d] in_bridge
 .model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p

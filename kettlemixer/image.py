@@ -213,12 +213,8 @@ def last_parameters(deck):
 
 
 def printed_figures(log):
-    found = {}
     with open(log) as handle:
-        for line in handle:
-            if " = " in line:
-                name, value = line.split(" = ", 1)
-                found[name.strip()] = float(value)
+        found = records.printed(handle.read())
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise BenchError(f"{log} prints no {', '.join(missing)}")

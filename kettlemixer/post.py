@@ -88,16 +88,20 @@ def gain(path):
     emit("cg_db", gain_db(*records.require(data, "time", "rf", "ifd"), GAIN_START))
 
 
-def conversion(path):
-    levels, gains = level_gains(path, "conversion")
+def compression_figures(levels, gains, suffix="", label=""):
+    """Prints each level's gain, then the small-signal gain and P1dB under the given suffix."""
     for level, gain in zip(levels, gains):
-        print(f"level {level:.2f} dBm: gain {gain:.3f} dB")
-
+        print(f"{label}level {level:.2f} dBm: gain {gain:.3f} dB")
     point = compression.input_p1db(levels, gains)
-    emit("cg_db", point.small_signal_gain)
+    emit(f"cg{suffix}_db", point.small_signal_gain)
     if point.is_lower_bound:
-        print(f"note: the gain falls less than 1 dB up to {point.value:g} dBm, so p1db_dbm is a lower bound")
-    emit("p1db_dbm", point.value)
+        print(f"note: {label}the gain falls less than 1 dB up to {point.value:g} dBm, "
+              f"so p1db{suffix}_dbm is a lower bound")
+    emit(f"p1db{suffix}_dbm", point.value)
+
+
+def conversion(path):
+    compression_figures(*level_gains(path, "conversion"))
 
 
 def conversion_iq(path):
@@ -105,18 +109,11 @@ def conversion_iq(path):
     data = records.read_wrdata(os.path.join(path, "conversion_iq"))
     time, port, envelope = records.require(data, "time", "rf", "level")
     starts = level_records(time, envelope)
+    levels = [level for _, level in starts]
     for path_name in ("i", "q"):
         [output] = records.require(data, f"if{path_name}")
-        levels = [level for _, level in starts]
         gains = [gain_db(time, port, output, start) for start, _ in starts]
-        for level, gain in zip(levels, gains):
-            print(f"path {path_name.upper()}, level {level:.2f} dBm: gain {gain:.3f} dB")
-        point = compression.input_p1db(levels, gains)
-        emit(f"cg_{path_name}_db", point.small_signal_gain)
-        if point.is_lower_bound:
-            print(f"note: path {path_name.upper()} falls less than 1 dB up to {point.value:g} dBm, "
-                  f"so p1db_{path_name}_dbm is a lower bound")
-        emit(f"p1db_{path_name}_dbm", point.value)
+        compression_figures(levels, gains, f"_{path_name}", f"path {path_name.upper()}, ")
 
     # One LO cycle at the end of the lowest level's record
     start, _ = starts[0]

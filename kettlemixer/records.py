@@ -22,6 +22,16 @@ class Records(dict):
         raise RecordError(f"{self.path}: no vector {name!r} (file has {', '.join(self)})")
 
 
+def printed(text):
+    """Figures of a bench's output, from its "name = number" lines, by name."""
+    found = {}
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            found[name.strip()] = float(value)
+    return found
+
+
 def require(records, *names):
     """Return the named vectors in order, raising RecordError if any is missing."""
     missing = [name for name in names if name not in records]

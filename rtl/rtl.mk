@@ -11,9 +11,9 @@ rtl: $(RTL_VVP) | $(RTL_COSIM_LIBS)
 
 # ICARUS IMAGES FOR D_COSIM
 # Each SAR top is built under a simulation-only top, whose output prelude works
-# round d_cosim's uninitialised record of the outputs (rtl/trim_sar_cosim.sv).
-$(RTL_BUILD)/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
-$(RTL_BUILD)/trim_sar_iq_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_iq.sv rtl/trim_sar_iq_cosim.sv
+# round d_cosim's uninitialised record of the outputs (rtl/cosim_prelude.sv).
+$(RTL_BUILD)/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/cosim_prelude.sv rtl/trim_sar_cosim.sv
+$(RTL_BUILD)/trim_sar_iq_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_iq.sv rtl/cosim_prelude.sv rtl/trim_sar_iq_cosim.sv
 
 $(RTL_VVP): rtl/rtl.mk
 	@mkdir -p $(@D)

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from kettlemixer import image
+from kettlemixer import image, records
 
 PORT = 4.4721e-3           # differential tone at a matched port, -40 dBm
 GAIN = 4.0
@@ -42,12 +42,7 @@ def mixer_records(path, imbalance_db=0.0, error_deg=0.0, q_leads=True, stop=262.
 
 def figures(path, capsys):
     image.report(str(path))
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return records.printed(capsys.readouterr().out)
 
 
 # KNOWN CASES

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kettlemixer import post
+from kettlemixer import post, records
 
 
 def write(path, names, columns):
@@ -53,12 +53,7 @@ No. of Data Rows : 1
 
 
 def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return records.printed(capsys.readouterr().out)
 
 
 def test_startup_figures_of_a_known_record(tmp_path, capsys):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kettlemixer.records import RecordError, read_wrdata, require
+from kettlemixer.records import RecordError, printed, read_wrdata, require
 from ngspice_run import run_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -155,3 +155,13 @@ def test_garbled_cases(name, message):
         read_wrdata(path)
     assert isinstance(error.value, ValueError)
     assert str(path) in str(error.value)
+
+
+def test_printed_figures_are_read_by_name():
+    found = printed("note: a line without a figure\ncg_db = 11.5\n  p1db_dbm = -14.25\n")
+    assert found == {"cg_db": 11.5, "p1db_dbm": -14.25}
+
+
+def test_a_garbled_printed_figure_fails():
+    with pytest.raises(ValueError):
+        printed("cg_db = eleven\n")

@@ -97,7 +97,7 @@ The datasheet is `doc/datasheet.rst`. The crossings of the ranges are in `doc/cr
 | core | `spice/mixer_core.spice` | `layout/mixer_core.py` | `gain` (`signoff/mixer_core.toml`) | `doc/mixer_core.png` |
 | comparator | `spice/comparator.spice` | `layout/comparator.py` | `comparator` (also in `signoff/comparator.toml`) | `doc/comparator.png` |
 | whole mixer | `spice/mixer.spice` | | every bench of `signoff/mixer.toml` | `doc/intermod.png` |
-| SAR | `rtl/trim_sar.sv`, with `rtl/trim_sar_cosim.sv` for d_cosim | the stock OpenROAD flow (`flow/`) | `rtl`, `flow`, `startup`, `calibration` | |
+| SAR | `rtl/trim_sar.sv`, with `rtl/trim_sar_cosim.sv` and its output prelude `rtl/cosim_prelude.sv` for d_cosim | the stock OpenROAD flow (`flow/`) | `rtl`, `flow`, `startup`, `calibration` | |
 | model | `model/mixer.va` (OpenVAF) | | `model`, `calibration` | `doc/intermod.png` |
 | loads of `mixer_iq` | `spice/loads_iq.spice` | not drawn yet | `conversion`, `trim` (`signoff/mixer_iq.toml`) | |
 | trim DAC of `mixer_iq` | `spice/trim_dac_iq.spice`, typed out by `spice/trim_dac.py` | not drawn yet | `trim`, `startup` (`signoff/mixer_iq.toml`) | |
