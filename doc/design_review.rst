@@ -499,8 +499,26 @@ logic bugs that the testbench caught, the tests, the plot and the table),
 not read line by line. ``duplicates --change`` finds the variant's
 testbenches repeating parts of the SAR's (the main loop and the reset
 test's sampling) and the d_cosim prelude of ``rtl/trim_sar_cosim.sv``;
-they stay, because each testbench and each simulation top is a
-self-contained file.
+they stay, because each testbench is a self-contained file.
+
+After the CI runs the diffs since a2bad6c of ``kettlemixer/post.py``,
+``kettlemixer/trim.py``, ``kettlemixer/mismatch.py``,
+``signoff/mixer.toml``, ``benches/startup.sp``, ``benches/fixture.spice``,
+``benches/schematics.spice``, ``benches/sar_iq_cosim.spice``, the
+``Makefile``, ``rtl/test.sh``, ``flow/flow.py``, the two d_cosim tops and
+the plot functions of ``kettlemixer/image_plot.py`` and
+``kettlemixer/plots.py`` were read again. Three things were written twice
+and now stand once: the d_cosim output prelude of both simulation tops
+(``rtl/cosim_prelude.sv``), the per-level gain and P1dB printing of the two
+conversion posts (``post.compression_figures``), and the reading of
+printed figures in ``kettlemixer/image.py`` and two test files
+(``records.printed``). The conversion post of the variant no longer builds
+its list of levels once for each path. The new row that carries the comparator fault
+had its reason written twice in ``signoff/mixer.toml``; it is now said
+once, at the fault. The testbenches of ``trim_sar_iq`` still repeat the main loop and
+the reset test's sampling of the SAR's, and the deck
+``benches/startup_iq.sp`` repeats the balance operating point of
+``benches/startup.sp`` for four IF nodes in place of two; both stay.
 
 .. list-table::
    :header-rows: 1

@@ -204,3 +204,15 @@ core-hour limit, but over the 3 core-hour aim. The mixer's faults now take
 sample: the calibration itself (16 instances, the comparator search and
 200 model draws a sample), and the start-up bench's settling before the
 release of ``rst_n``.
+
+After the review's mends (a shared d_cosim output prelude and shared
+post-processing, commit 55d504d), CI ran once more on a clean clone in the
+same way, with nothing else running. It passed in 1,714 s of wall time
+(28 min 34 s; ``make ci`` 1,703 s) and took 12,574 CPU seconds (11,980 s
+user and 594 s system, 3.49 core-hours), with every configuration at
+SIGNOFF PASS and all 1,598 figures equal to those of the run at 5102205.
+The spec check of ``signoff/mixer.toml`` took 1,513 s and its faults
+151 s; ``signoff/mixer_iq.toml`` took 922 s and 120 s. The same code
+took 860 CPU seconds more than at 5102205, so the CPU sits at the 3.5
+core-hour limit from one run to the next, and the calibration is the
+lever left to cut.
