@@ -212,7 +212,7 @@ same way, with nothing else running. It passed in 1,714 s of wall time
 user and 594 s system, 3.49 core-hours), with every configuration at
 SIGNOFF PASS and all 1,598 figures equal to those of the run at 5102205.
 The spec check of ``signoff/mixer.toml`` took 1,513 s and its faults
-151 s; ``signoff/mixer_iq.toml`` took 922 s and 120 s. The same code
+151 s; ``signoff/mixer_iq.toml`` took 922 s and 120 s. Nearly the same code
 took 860 CPU seconds more than at 5102205, so the CPU sits at the 3.5
 core-hour limit from one run to the next, and the calibration is the
 lever left to cut.
